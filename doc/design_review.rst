@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before the first circuit was drawn. The table keeps each
+finding with the case that shows it, how bad it is, what was changed, and the
+test or run that covers it. Figures marked as measured come from the runs listed
+under "Corner runs" below; everything else is hand calculation from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Above the handover the loop sees the P-pair current as M·Iref less the
+       switch current. A plain copy of the tail sits near 1 V of drain voltage
+       while the real tail sits at one saturation voltage, so the copy is 7% to
+       15% off. The law is steep there (slope about -5.6 at a = 0.1), which cuts
+       the N tail by a third at ss_hot, CM = VDD - 0.1 V. gm at the top falls to
+       0.7 to 0.8 of mid and UGF at cmside = 1 reads 4.1 to 5.0 MHz.
+     - blocker
+     - The subtracted M·Iref comes from a scaled tail that drains through a
+       scaled switch replica with its gate at VREF in the same well. The
+       switch-current mirror is cascoded.
+     - gm_sweep at every corner; ac_loop at cmside = 1; the op bench prints tail,
+       replica and switch currents at CM 0.1 V and VDD - 0.1 V.
+   * - 2
+     - The handover headroom at ss_cold used a pfet_01v8_lvt threshold of
+       0.57 V where the model gives 0.70 V, and left out the N tail's drain
+       voltage and body effect. The stack then needs 1.63 V to 1.71 V at 1.62 V
+       and gm sags by up to 40% in the handover.
+     - blocker
+     - Both ends of the handover are budgeted with the model thresholds and body
+       effect, with the P tail and the switch at low saturation voltage and the
+       N pair entering in weak inversion.
+     - gm_sweep at ss_cold; op bench at ss_cold (N-tail VDS - Vdsat).
+   * - 3
+     - With a 30 um² P pair (10.9 mV·um) the pair alone gives a 3 sigma offset
+       near 8.4 mV at VDD/2, and the folding loads enter multiplied by 3 to 5,
+       about 18 mV against the 9 mV limit.
+     - blocker
+     - P pair of at least 120 um² a device, top folding sources and bottom
+       mirror at long L and large area, sigma targets 2.2 mV at mid-supply and
+       3.0 mV at the rails.
+     - offset with 30 seeds at every locked CM; offset table by device group;
+       stability at ff_cold for the mirror doublet.
+   * - 4
+     - At ff_hot the pfet_01v8_lvt threshold is about 0.2 V. With the P-pair
+       well on its source the pair keeps 0.10 V of drain headroom at CM = 0,
+       and the output pfet's gate sits only 0.23 V to 0.29 V under VDD, which
+       drops the top cascode out of saturation and costs about 20 dB of gain.
+     - blocker
+     - P-pair well tied to VDD. Output pfet density chosen so that its gate
+       stays 0.3 V or more under VDD at ff_hot, and the top sources and
+       cascodes run at low saturation voltage.
+     - gm_sweep at ff_hot from CM = 0; ac_open at ff_hot; op bench at ff_hot.
+   * - 5
+     - At gm/ID near 7 the class-AB loop needs about 1.82 V at ss_cold, so Iq
+       falls to about 7 uA, the second pole to about 12 MHz, and phase margin
+       below 55 degrees.
+     - major
+     - Output devices in weak to moderate inversion with Iq near 20 uA,
+       floating pfet and its replica in wells tied to their sources, replicas
+       in weak inversion.
+     - op bench at ss_cold; stability and track at ss_cold.
+   * - 6
+     - A mid-supply servo hides the loaded output stage. At ss_hot, CM 0.1 V,
+       with 20 kOhm the output nfet sinks 35 uA in triode, loop gain falls by
+       15 dB and crossover by about 10%.
+     - major
+     - ac_open, ac_loop and stability keep the buffer's own DC point and open
+       the loop at AC only. The servo is used only for gm, offset and CMRR.
+     - ac_loop and stability at ss_hot and ff_cold with cmside = -1 and 1.
+   * - 7
+     - A real loop cannot keep every device in strong inversion, since its
+       currents span 10 to 30. It leaves IN near 0.15·Iref at the P end, a 12%
+       to 15% gm step where CM passes the N threshold.
+     - major
+     - a and M set from the transistor gm sweep, and the N tail held at zero at
+       the P end.
+     - gm_sweep at tt and ss_cold, which prints the N-tail current at CM 0.1 V.
+   * - 8
+     - Planted faults could miss their rows. Once the core is drawn a
+       schematic-only slip never reaches gm_flat, and a halved Miller capacitor
+       passes both model rows because the model is fitted to the patched
+       netlist.
+     - major
+     - The loop fault changes the schematic and the layout script alike. The
+       capacitor fault doubles one Miller capacitor, which must fail
+       model_ugf.
+     - signoff run, faults. The faults come with the drawn core and the model
+       and are on the pending list until then.
+   * - 9
+     - In the gain-of-two mode a select switch sits inside every unity-gain
+       loop. A W/L = 1 lvt switch is about 22 kOhm at ss_cold mid-supply, a
+       29 MHz pole with INN, and takes about 18 degrees of margin.
+     - major
+     - Divider always connected from OUT to REF, INN selected by transmission
+       gates of 3 kOhm or less at ss_cold.
+     - Not built yet (gain-of-two mode is on the pending list).
+   * - 10
+     - VREF follows VDD, so supply ripple moves the handover past a mid-supply
+       input at ss_cold. With about 3.8 mV (sigma) between the N and P pair
+       offsets, PSRR at 10 kHz is about 36 dB.
+     - minor
+     - A MIM low-pass on VREF's link to VDD.
+     - psrr at every corner.
+   * - 11
+     - Gain of two with a 100 k + 100 k divider leaves INN at 50 kOhm with
+       about 0.5 pF, a pole near 6 MHz. With the loop crossing near 4.2 MHz
+       the margin is about 43 degrees, and no row checks it. A larger divider
+       is worse.
+     - major
+     - A MIM capacitor about equal to INN's capacitance across the
+       OUT-to-midpoint resistor, and a phase-margin row of 55 degrees or more
+       with GAIN2 on at every corner.
+     - Not built yet. The rule is in the gain-of-two description of the README
+       and the case is on the pending list.
