@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Plot gm and tail currents against CM from the gm_sweep bench's gm_sweep.txt."""
+import argparse
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def load(path):
+    # wrdata writes an x,y pair for every vector: CM, gm, CM, IN, CM, IP
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise SystemExit(f"{path}: expected 6 columns from wrdata, found {data.shape}")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", default="gm_sweep.txt", help="wrdata output of benches/gm_sweep.sp")
+    parser.add_argument("-o", "--output", default="doc/gm_sweep_tt.png")
+    parser.add_argument("--title", default="Input gm at tt")
+    args = parser.parse_args()
+
+    cm, gm, n_tail, p_tail = load(args.data)
+    mean = gm.mean()
+    deviation = 100 * np.max(np.abs(gm / mean - 1))
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
+    top.plot(cm, gm, color="black")
+    top.axhline(mean, color="grey", linestyle="--", linewidth=0.8)
+    top.axhspan(0.85 * mean, 1.15 * mean, color="tab:green", alpha=0.08)
+    top.set_ylabel("gm (uS)")
+    top.set_title(f"{args.title}: mean {mean:.1f} uS, worst deviation {deviation:.2f}%")
+    top.grid(alpha=0.3)
+
+    bottom.plot(cm, n_tail, label="N pair")
+    bottom.plot(cm, p_tail, label="P pair")
+    bottom.set_xlabel("input common mode (V)")
+    bottom.set_ylabel("pair current (uA)")
+    bottom.legend()
+    bottom.grid(alpha=0.3)
+
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(output, dpi=120)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
