@@ -15,26 +15,26 @@ xmnbp1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xmnbp2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp4 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 
 * top cascode gate
 * the diode runs at the cascode's density; the triode device sets the source's VDS
-xmcpt VCP VCP XCP VDD sky130_fd_pr__pfet_01v8_lvt w=6.25 l=0.5 ad=1.812 as=1.812 pd=13.08 ps=13.08
-xmcpb XCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcpt VCP VCP XCP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcpb XCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmncp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmncp2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bottom cascode gate
-xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcnb XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcnb XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=4 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * class-AB stacks at a quarter of the output devices' density ratio
-xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 xmabnf VABN VABN XABN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmabpo XABP XABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xmabpo XABP XABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1 ad=21.75 as=21.75 pd=150.6 ps=150.6
 xmabpf VABP VABP XABP XABP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnabp1 VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnabp2 VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -48,8 +48,34 @@ cwvabn VABN VSS 10f
 cwvbn VBN VSS 10f
 
 * switch reference
-* (placeholder, replaced by the VREF generator)
-xrvref VDD VREF VSS sky130_fd_pr__res_high_po_0p35 l=3.5
+* VREF = VDD - VSD(xmpvsat) - VSG(switch replica at the switch's full-tail density)
+* xmpvsat shares the replica's gate, so it runs in triode at 0.17 V to 0.21 V over the corners,
+* just above the 98% knee of the P tail
+xmpvsat VRX VRG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpvrep1 VRG VRG VRX VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmpvrep2 VRG VRG VRX VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnvref1 VRG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* low-pass to the switch gates: 2.2 kHz at tt, 0.4 kHz at ss_cold, 4.1 kHz at ff_hot
+* VREF therefore settles with a time constant of 40 us to 420 us after power-up.
+* lvt pfets in triode with their well on VREF; a plain pfet_01v8 turns off at the ss VREF of 0.8 V
+xmpvflt1 VRF1 VSS VRG VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt2 VRF2 VSS VRF1 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt3 VRF3 VSS VRF2 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt4 VRF4 VSS VRF3 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt5 VRF5 VSS VRF4 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt6 VRF6 VSS VRF5 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt7 VRF7 VSS VRF6 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt8 VRF8 VSS VRF7 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt9 VRF9 VSS VRF8 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt10 VRF10 VSS VRF9 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt11 VRF11 VSS VRF10 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt12 VRF12 VSS VRF11 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt13 VRF13 VSS VRF12 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt14 VRF14 VSS VRF13 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt15 VRF15 VSS VRF14 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpvflt16 VREF VSS VRF15 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * end of switch reference
 
 .ends bias

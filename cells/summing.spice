@@ -3,27 +3,27 @@
 .subckt summing VDD VSS NDP NDN PDP PDN VBP VCP VCN VABP VABN GP GN
 
 * top folding sources, 40 uA a side in eight 5 uA fingers
-* L=6 with gm/ID near 10: 2400 um^2 a side keeps their offset share near 1 mV
-xmsl1 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl2 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl3 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl4 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl5 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl6 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl7 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsl8 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr1 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr2 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr3 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr4 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr5 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* 4800 um^2 a side at gm/ID near 16: L=6 for the first-stage gain, low saturation voltage for the ff and 125 C stack
+xmsl1 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl2 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl3 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl4 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl5 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl6 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl7 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsl8 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr1 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr2 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr3 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr4 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr5 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 
-* top cascodes, 0.8 uA/um at 40 uA
-xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* top cascodes, L=1 for gm/gds near 70, 0.25 uA/um for a low saturation voltage when hot
+xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * floating class-AB pair, 20 uA each device in quiescence
 * the pfet sits in its own well tied to its source
@@ -34,9 +34,9 @@ xmfnr GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xmfpl NL VABP PL PL sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfnl PL VABN NL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bottom cascodes, 5 uA/um at 40 uA
-xmcnl NL VCN PDP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcnr GN VCN PDN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bottom cascodes, L=1 for gm/gds near 100
+xmcnl NL VCN PDP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmcnr GN VCN PDN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bottom mirror, five 15/4 fingers a side
 * 300 um^2 at gm/ID near 14 leaves 0.13 V of saturation voltage under PDP and PDN
