@@ -22,7 +22,8 @@ signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 plots:
-	$(PYTHON) benches/plot_gm_sweep.py
+	signoff sim signoff/kelrail.toml gm_sweep --corner tt
+	$(PYTHON) benches/plot_gm_sweep.py build/signoff/kelrail.sim.gm_sweep/spec/gm_sweep/tt/gm_sweep.txt -o doc/gm_sweep_tt.png
 
 clean:
 	rm -rf build

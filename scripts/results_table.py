@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Run every bench of the sign-off configuration at one corner and print the results table."""
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/kelrail.toml")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args()
+
+    config_path = ROOT / arguments.config
+    name = config_path.stem
+    config = tomllib.loads(config_path.read_text())
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    if not benches:
+        sys.exit(f"results: {arguments.config} names no bench")
+
+    print(f"| Row | Figure | Worst at {arguments.corner} | Unit | Where | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|")
+    failed = []
+    for bench in benches:
+        run = subprocess.run(
+            ["signoff", "sim", arguments.config, bench, "--corner", arguments.corner],
+            cwd=ROOT, capture_output=True, text=True)
+        values = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
+        if run.returncode != 0 or not values.exists():
+            failed.append(bench)
+            print(f"| - | {bench} | no result | | | | signoff sim {bench} --corner {arguments.corner} |")
+            continue
+        worst = {}
+        with values.open() as handle:
+            for row in csv.DictReader(handle):
+                worst.setdefault(row["row"], []).append(row)
+        limits = {spec["name"]: spec for spec in tomllib.loads(
+            (ROOT / config["include"]).read_text()).get("spec", [])}
+        for row_name, rows in worst.items():
+            spec = limits.get(row_name, {})
+            pick = pick_worst(rows, spec)
+            print(f"| {row_name} | {spec.get('figure', bench)} | {float(pick['value']):.4g} | {pick['unit']} "
+                  f"| {pick['where']} | {pick['netlist']} | signoff sim {bench} --corner {arguments.corner} |")
+    if failed:
+        sys.exit(f"results: no figures from {', '.join(failed)}")
+
+
+def pick_worst(rows, spec):
+    """The row's worst value: lowest against a min, highest against a max, farthest out of a band."""
+    values = [float(row["value"]) for row in rows]
+    if "min" in spec and "max" in spec:
+        centre = (spec["min"] + spec["max"]) / 2
+        index = max(range(len(values)), key=lambda i: abs(values[i] - centre))
+    elif "min" in spec:
+        index = min(range(len(values)), key=lambda i: values[i])
+    else:
+        index = max(range(len(values)), key=lambda i: values[i])
+    return rows[index]
+
+
+if __name__ == "__main__":
+    main()

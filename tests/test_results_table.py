@@ -1,0 +1,37 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def rows(*values):
+    return [{"value": str(value), "where": f"case{index}", "unit": "x", "netlist": "schematic"}
+            for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("order", [(3.0, 7.0), (7.0, 3.0)])
+def test_min_limit_picks_lowest_in_either_order(order):
+    assert results_table.pick_worst(rows(*order), {"min": 5})["value"] == "3.0"
+
+
+@pytest.mark.parametrize("order", [(3.0, 7.0), (7.0, 3.0)])
+def test_max_limit_picks_highest_in_either_order(order):
+    assert results_table.pick_worst(rows(*order), {"max": 5})["value"] == "7.0"
+
+
+@pytest.mark.parametrize("order", [(-8.0, 2.0), (2.0, -8.0)])
+def test_band_picks_farthest_from_centre(order):
+    assert results_table.pick_worst(rows(*order), {"min": -9, "max": 9})["value"] == "-8.0"
+
+
+def test_missing_configuration_fails(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"),
+                          "--config", str(tmp_path / "absent.toml")], capture_output=True, text=True)
+    assert run.returncode != 0
