@@ -1,0 +1,46 @@
+* kelrail open-loop DC gain
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kelrail.spice
+
+.param vdd=1.8 cmside=0 cmgap=0.1
+.param cm={cmside<0?cmgap:(cmside>0?vdd-cmgap:vdd/2)}
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbs vbs 0 {vdd}
+ib vbs ibias 5u
+
+* input and load
+vin src 0 {cm}
+rin src inp 1k
+xdut inp inn out ibias vdd 0 kelrail
+cl out 0 2p
+
+* loop closed at DC, opened at AC
+lfb out inn 1e12
+cin inn inj 1
+vinj inj 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set broken = 0
+op
+let dcerr = abs(v(out)-v(inp))
+if dcerr gt 50m
+  echo "ac_open: OUT sits $&dcerr V away from INP"
+  set broken = 1
+end
+
+ac lin 1 0.1 0.1
+let loop = -v(out)/v(inn)
+let gain = db(loop)
+if real(loop) le 0
+  echo "ac_open: the loop gain at 0.1 Hz is not positive"
+  set broken = 1
+end
+
+if $broken eq 0
+  echo "gain_db = $&gain"
+end
+.endc
+.end

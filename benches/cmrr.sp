@@ -1,0 +1,48 @@
+* kelrail common-mode rejection from the offset spread over the input range
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kelrail.spice
+
+.param vdd=1.8
+.csparam supply={vdd}
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbs vbs 0 {vdd}
+ib vbs ibias 5u
+
+* input and load
+vin src 0 {vdd/2}
+rin src inp 1k
+xdut inp inn out ibias vdd 0 kelrail
+cl out 0 2p
+
+* DC servo: an ideal bench amplifier, limited to 1 V about the input, drives INN
+* until OUT sits at VDD/2. Without the limit, some samples near the top rail fail
+* to find an operating point.
+vmid mid 0 {vdd/2}
+bservo inn 0 v=v(src)+tanh(1e3*(v(out)-v(mid)))
+
+.control
+set num_threads=1
+set broken = 0
+let top = supply
+set top = $&top
+dc vin 0 $top 20m
+
+let held = vecmax(abs(v(out)-v(mid)))
+if held gt 1m
+  echo "cmrr: the servo left OUT $&held V away from mid-supply"
+  set broken = 1
+end
+let vos = v(inp)-v(inn)
+let spread = vecmax(vos)-vecmin(vos)
+let points = length(vos)
+let lowest = vecmin(vos)*1e3
+let highest = vecmax(vos)*1e3
+echo "cmrr: $&points common modes, offset from $&lowest mV to $&highest mV"
+let cmrr = 20*log10(supply/spread)
+if $broken eq 0
+  echo "cmrr_db = $&cmrr"
+end
+.endc
+.end

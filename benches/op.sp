@@ -1,0 +1,41 @@
+* kelrail operating point near each rail
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/kelrail.spice
+
+.param vdd=1.8 cm=0.1
+.csparam supply={vdd}
+.option savecurrents
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vbs vbs 0 {vdd}
+ib vbs ibias 5u
+
+* unity-gain buffer at CM 0.1 V, then at VDD - 0.1 V
+vin src 0 {cm}
+rin src inp 1k
+xdut inp inn out ibias vdd 0 kelrail
+cl out 0 2p
+vfb out inn 0
+
+.control
+set num_threads=1
+set width=1000
+
+* show cuts device names to 21 characters, so display keeps the whole ones
+op
+let follow = (v(out)-v(inp))*1e3
+echo "op: at CM 0.1 V, OUT - INP is $&follow mV"
+show m : id vds vdsat > op_low.txt
+display > op_names.txt
+
+* alterparam takes a number here: an expression of vdd fails once signoff has set vdd again
+let top = supply-0.1
+alterparam cm = $&top
+reset
+op
+let follow = (v(out)-v(inp))*1e3
+echo "op: at CM VDD - 0.1 V, OUT - INP is $&follow mV"
+show m : id vds vdsat > op_high.txt
+.endc
+.end

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Saturation margins and branch currents from the files that benches/op.sp writes."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+GROUPS = ("ptail", "prep", "psw", "ntail")
+PARAMETERS = ("id", "vds", "vdsat")
+SIDES = (("low", "op_low.txt", "CM 0.1 V"), ("high", "op_high.txt", "CM VDD - 0.1 V"))
+SAVED_NAME = re.compile(r"^\s*@(m\.\S+?)\[id\]")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_show(text, source="show output"):
+    """Columns of ngspice's show table: truncated device and model names with their values."""
+    columns, block = [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            block = None
+            continue
+        if words[0].endswith(":"):
+            block = None
+            continue
+        if words[0] == "device":
+            block = [{"device": name} for name in words[1:]]
+            columns += block
+            continue
+        if block is None:
+            raise ReportError(f"{source}, line {number}: a table row outside any device block: {line.strip()!r}")
+        key, values = words[0], words[1:]
+        if len(values) != len(block):
+            raise ReportError(f"{source}, line {number}: {len(values)} values for {len(block)} devices")
+        for column, value in zip(block, values):
+            if key == "model":
+                column["model"] = value
+                continue
+            try:
+                column[key] = float(value)
+            except ValueError:
+                raise ReportError(f"{source}, line {number}: {key} of {column['device']} is {value!r}") from None
+            if not math.isfinite(column[key]):
+                raise ReportError(f"{source}, line {number}: {key} of {column['device']} is not finite")
+    if not columns:
+        raise ReportError(f"{source} lists no MOSFET")
+    for column in columns:
+        if missing := [key for key in ("model", *PARAMETERS) if key not in column]:
+            raise ReportError(f"{source}: {column['device']} has no {', '.join(missing)}")
+    return columns
+
+
+def read_names(text):
+    """Whole device names, from the [id] vectors that savecurrents adds to the plot."""
+    return [match[1] for match in map(SAVED_NAME.match, text.splitlines()) if match]
+
+
+def instance_path(name):
+    """m.xdut.xcore.xmptail1.msky130_fd_pr__pfet_01v8_lvt becomes xdut.xcore.xmptail1."""
+    inner = name[2:] if name.lower().startswith("m.") else name
+    return inner.rpartition(".")[0] or inner
+
+
+def resolve(columns, names):
+    """[(instance paths, values)] for each column. The model row of a kit device starts with its instance path
+    and a colon. Where show has cut the path, the column stands for one of the whole names that share it."""
+    devices = []
+    for column in columns:
+        model_path, colon, _ = column["model"].partition(":")
+        if colon:
+            candidates = (model_path,)
+        else:
+            candidates = tuple(sorted({instance_path(name) for name in names if instance_path(name).startswith(column["model"])}))
+            if not candidates:
+                raise ReportError(f"device {column['device']} matches no whole name in the names file")
+        devices.append((candidates, {key: column[key] for key in PARAMETERS}))
+    for candidates, count in Counter(candidates for candidates, _ in devices).items():
+        if count != len(candidates):
+            raise ReportError(f"{count} devices in the table for the {len(candidates)} names {', '.join(candidates)}")
+    return devices
+
+
+def own_name(path):
+    return path.rpartition(".")[2].lower()
+
+
+def roles(candidates, triode):
+    """Groups and triode exemption, which must not depend on which of the candidates a column is."""
+    found = {(tuple(group in own_name(path) for group in GROUPS), any(word in own_name(path) for word in triode))
+             for path in candidates}
+    if len(found) != 1:
+        raise ReportError(f"{', '.join(candidates)} cannot be told apart in the table and differ in group")
+    return found.pop()
+
+
+def summarise(devices, triode, off_below=0.0):
+    """Rows of the device table, the least margin of the devices that must saturate, and the group currents."""
+    rows = []
+    for candidates, values in sorted(devices, key=lambda device: device[0]):
+        member, exempt = roles(candidates, triode)
+        exempt = exempt or abs(values["id"]) < off_below
+        label = candidates[0] if len(candidates) == 1 else f"{candidates[0]} (or {len(candidates) - 1} alike)"
+        margin = abs(values["vds"]) - abs(values["vdsat"])
+        rows.append((label, values["vds"], values["vdsat"], margin, abs(values["id"]), not exempt, member))
+    saturating = [row[3] for row in rows if row[5]]
+    if not saturating:
+        raise ReportError("every device is exempt from saturation")
+    currents = {}
+    for index, group in enumerate(GROUPS):
+        members = [row[4] for row in rows if row[6][index]]
+        if not members:
+            raise ReportError(f"no device has {group} in its instance name")
+        currents[group] = sum(members)
+    return rows, min(saturating), currents
+
+
+def report(folder, triode, off_below=0.0):
+    lines, names_file = [], folder / "op_names.txt"
+    names = read_names(names_file.read_text()) if names_file.exists() else []
+    for side, file_name, label in SIDES:
+        path = folder / file_name
+        if not path.exists():
+            raise ReportError(f"{path} is missing: run benches/op.sp in that folder first")
+        rows, least, currents = summarise(resolve(read_show(path.read_text(), str(path)), names), triode, off_below)
+        lines.append(f"Operating point at {label}")
+        lines.append(f"{'device':<40} {'vds mV':>9} {'vdsat mV':>9} {'margin mV':>10} {'id uA':>10}")
+        for device, vds, vdsat, margin, current, saturates, _ in rows:
+            note = "" if saturates else ("  off" if current < off_below else "  may be in triode")
+            lines.append(f"{device:<40} {vds * 1e3:9.1f} {vdsat * 1e3:9.1f} {margin * 1e3:10.1f} {current * 1e6:10.3f}{note}")
+        lines.append(f"sat_margin_{side}_mv = {least * 1e3:.4g}")
+        lines += [f"{group}_{side}_ua = {currents[group] * 1e6:.5g}" for group in GROUPS]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder of op.sp (default: $SIGNOFF_DIR, else here)")
+    parser.add_argument("--triode", action="append", default=None, metavar="WORD",
+                        help="instance names holding WORD need not saturate (default: psw)")
+    parser.add_argument("--off-below", type=float, default=0.0, metavar="UA",
+                        help="devices carrying less than this many uA are off and need not saturate")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = report(Path(arguments.folder), [word.lower() for word in arguments.triode or ["psw"]],
+                       arguments.off_below * 1e-6)
+    except (ReportError, OSError) as error:
+        print(f"op_report: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
