@@ -19,6 +19,7 @@ unit:
 	$(PYTHON) scripts/run_pytest.py tests
 
 signoff:
+	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 plots:

@@ -54,9 +54,12 @@ under "Corner runs" below; everything else is hand calculation from the plan.
        and the output pfet's gate sits only 0.23 V to 0.29 V under VDD, which
        drops the top cascode out of saturation and costs about 20 dB of gain.
      - blocker
-     - P-pair well tied to VDD. Output pfet density chosen so that its gate
-       stays 0.3 V or more under VDD at ff_hot, and the top sources and
-       cascodes run at low saturation voltage.
+     - P-pair well tied to VDD, which is built. The output pfet's half of the
+       fix is not met. The pfet runs in weak inversion so that it stays
+       saturated 0.1 V from VDD, where the gain row is taken, and its gate then
+       sits only 0.20 V to 0.22 V under VDD at ff_hot. That leaves the top
+       cascodes 0.17 V to 0.22 V out of saturation there. Closing both windows
+       needs an architecture change, which is open on the pending list.
      - gm_sweep at ff_hot from CM = 0; ac_open at ff_hot; op bench at ff_hot.
    * - 5
      - At gm/ID near 7 the class-AB loop needs about 1.82 V at ss_cold, so Iq
@@ -120,3 +123,105 @@ under "Corner runs" below; everything else is hand calculation from the plan.
        with GAIN2 on at every corner.
      - Not built yet. The rule is in the gain-of-two description of the README
        and the case is on the pending list.
+
+Corner runs
+-----------
+
+The operating-point bench and the gm sweep were run outside CI at the corners
+that the findings name, on the schematic with estimated wire loads:
+
+.. code-block:: sh
+
+   signoff sim signoff/kelrail.toml op --corner ss_cold
+   signoff sim signoff/kelrail.toml op --corner ff_hot
+   signoff sim signoff/kelrail.toml gm_sweep --corner ss_cold
+
+The op bench holds the buffer at unity gain with CM 0.1 V and VDD - 0.1 V.
+Margins are VDS - Vdsat as BSIM4 reports it, and the full device tables are in
+the run folder (``post.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Corner
+     - What the run shows
+   * - 1
+     - ss_cold, ff_hot
+     - At CM = VDD - 0.1 V the switch carries the whole tail (11.9 uA at
+       ss_cold, 12.5 uA at ff_hot) and the replica tail sits 7 mV to 10 mV from
+       the real one (VSD 172 mV against 182 mV at ss_cold, 261 mV against 268 mV
+       at ff_hot). The N tail reaches 11.7 uA and 12.8 uA.
+   * - 2
+     - ss_cold
+     - gm_sweep gives 6.75% worst deviation (mean 138.7 uS, least 129.3 uS), so
+       the handover does not sag. The P tail keeps 112 mV of margin at CM =
+       VDD - 0.1 V and the N tail 780 mV.
+   * - 4
+     - ff_hot
+     - At CM 0.1 V the P pair keeps 128 mV of VSD, 58 mV above saturation, and
+       gm_sweep at ff_hot gives 5.28%. The output pfet's gate sits 0.20 V to
+       0.22 V under VDD, the top cascodes are 224 mV (CM 0.1 V) and 171 mV
+       (CM VDD - 0.1 V) short of saturation, and the open-loop gain falls to
+       23 dB to 49 dB. This part of the finding is still open.
+   * - 5
+     - ss_cold
+     - The class-AB loop fits. The output devices carry 20 uA at CM 0.1 V, the
+       floating pfet and nfet keep 315 mV and 298 mV of margin, and the top
+       and bottom cascodes 363 mV and 247 mV. The least margin over every
+       device that must saturate is 37 mV, at the output pfet with OUT 0.1 V
+       from VDD.
+   * - 7
+     - tt, ss_cold
+     - The N-tail current at CM 0.1 V is 0.0004 uA at tt and below 0.0001 uA at
+       ss_cold (gm_sweep's in_tail_ua_cm0p1). A residual of about 0.3 uA
+       appears from CM 0.3 V on (plot doc/gm_sweep_tt.png) and is the largest
+       part of the 4.6% ripple at tt.
+
+Offset by device group
+----------------------
+
+The offset-by-group run puts a 1 mV source in series with one finger's gate and
+reads the change of the servo offset at tt, CM = VDD/2, without mismatch:
+
+.. code-block:: sh
+
+   python3 benches/offset_groups.py "P pair=cells/input_core.spice:xmpinp1" \
+       "N pair=cells/input_core.spice:xmninp1" "P tail=cells/input_core.spice:xmptail1" \
+       "top source=cells/summing.spice:xmsl1" "bottom mirror=cells/summing.spice:xmml1" \
+       "top cascode=cells/summing.spice:xmcpl" "floating pfet=cells/summing.spice:xmfpr" \
+       "output pfet=cells/output_stage.spice:xmop1"
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Weight of one finger (mV/mV)
+     - Fingers
+     - Sigma of one finger's VT
+     - Share of the offset sigma
+   * - P pair (30/0.5 lvt)
+     - -0.120
+     - 2 x 8
+     - 2.81 mV
+     - 1.35 mV
+   * - bottom mirror (15/4)
+     - +0.902
+     - 2 x 5
+     - 0.44 mV
+     - 1.25 mV
+   * - top source (100/6 lvt)
+     - +0.469
+     - 2 x 8
+     - 0.45 mV
+     - 0.84 mV
+   * - top cascode, N pair, P tail, floating pfet, output pfet
+     - under 0.04
+     -
+     -
+     - small
+
+The sigma of a finger comes from the mismatch slopes of the plan (10.9 mV·um
+for pfet_01v8_lvt, 3.4 mV·um for nfet_01v8). The three shares add to about
+2.0 mV, and the 30-seed offset run at tt gives 6.1 mV as mean plus 3 sigma at
+mid-supply, which agrees. The offset at mid-supply without mismatch is 0.50 mV.
