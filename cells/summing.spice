@@ -21,17 +21,18 @@ xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6
 xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 
-* top cascodes, L=1 for gm/gds near 70, 0.25 uA/um for a low saturation voltage when hot
-xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
-xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* top cascodes, L=1 for gm/gds near 70, 0.125 uA/um for a low saturation voltage when hot
+xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.6 ps=640.6
+xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.6 ps=640.6
 
 * floating class-AB pair, 20 uA each device in quiescence
 * the pfet sits in its own well tied to its source
 xmfpr GN VABP GP GP sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfnr GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica pair in the mirror branch, so both cascodes see the same drain voltage
-xmfpl NL VABP PL PL sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* replica pair in the mirror branch, so both cascodes see the same drain voltage;
+* its pfet is twice as wide because it carries the whole branch current
+xmfpl NL VABP PL PL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfnl PL VABN NL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bottom cascodes, L=1 for gm/gds near 100
