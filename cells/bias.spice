@@ -20,7 +20,7 @@ xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6
 
 * top cascode gate
 * the diode runs at the cascode's density; the triode device sets the source's VDS
-xmcpt VCP VCP XCP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcpt VCP VCP XCP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmcptri XCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmncp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmncp2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58

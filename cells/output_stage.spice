@@ -25,9 +25,10 @@ xmon4 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 xmon5 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmon6 OUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascoded Miller capacitors into the output-side folding nodes
-xccp OUT NDN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xccn OUT PDN sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* cascoded Miller capacitors into the output-side folding nodes, 1.12 pF each;
+* 23.5 um keeps 55 degrees at ff and 125 C near VDD and 5 MHz with 20 kOhm there
+xccp OUT NDN sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xccn OUT PDN sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 * wiring estimate
 cwout OUT VSS 20f

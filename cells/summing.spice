@@ -21,9 +21,9 @@ xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6
 xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 
-* top cascodes, L=1 for gm/gds near 70, 0.125 uA/um for a low saturation voltage when hot
-xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.6 ps=640.6
-xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=1 ad=92.8 as=92.8 pd=640.6 ps=640.6
+* top cascodes, L=1 for gm/gds near 70, 0.25 uA/um for a low saturation voltage when hot
+xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+xmcpr GP VCP NDN VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
 
 * floating class-AB pair, 20 uA each device in quiescence
 * the pfet sits in its own well tied to its source

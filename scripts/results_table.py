@@ -23,8 +23,8 @@ def main():
     if not benches:
         sys.exit(f"results: {arguments.config} names no bench")
 
-    print(f"| Row | Figure | Worst at {arguments.corner} | Unit | Where | Netlist | Run |")
-    print("|---|---|---|---|---|---|---|")
+    print(f"| Row | Figure | Limit | Worst at {arguments.corner} | Unit | Where | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|---|")
     failed = []
     for bench in benches:
         run = subprocess.run(
@@ -33,7 +33,7 @@ def main():
         values = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
         if run.returncode != 0 or not values.exists():
             failed.append(bench)
-            print(f"| - | {bench} | no result | | | | signoff sim {bench} --corner {arguments.corner} |")
+            print(f"| - | {bench} | | no result | | | | {command(arguments, bench)} |")
             continue
         worst = {}
         with values.open() as handle:
@@ -44,10 +44,24 @@ def main():
         for row_name, rows in worst.items():
             spec = limits.get(row_name, {})
             pick = pick_worst(rows, spec)
-            print(f"| {row_name} | {spec.get('figure', bench)} | {float(pick['value']):.4g} | {pick['unit']} "
-                  f"| {pick['where']} | {pick['netlist']} | signoff sim {bench} --corner {arguments.corner} |")
+            print(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec)} | {float(pick['value']):.4g} "
+                  f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {command(arguments, bench)} |")
     if failed:
         sys.exit(f"results: no figures from {', '.join(failed)}")
+
+
+def command(arguments, bench):
+    return f"signoff sim {arguments.config} {bench} --corner {arguments.corner}"
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    if "min" in spec:
+        return f">= {spec['min']:g}"
+    if "max" in spec:
+        return f"<= {spec['max']:g}"
+    return ""
 
 
 def pick_worst(rows, spec):
