@@ -58,7 +58,8 @@ under "Corner runs" below; everything else is hand calculation from the plan.
        fix is not met. The pfet runs in weak inversion so that it stays
        saturated 0.1 V from VDD, where the gain row is taken, and its gate then
        sits only 0.20 V to 0.22 V under VDD at ff_hot. That leaves the top
-       cascodes 0.17 V to 0.22 V out of saturation there. Closing both windows
+       cascodes 0.17 V to 0.22 V out of saturation there (see the note on gain
+       at 125 C). Closing both windows
        needs an architecture change, which is open on the pending list.
      - gm_sweep at ff_hot from CM = 0; ac_open at ff_hot; op bench at ff_hot.
    * - 5
@@ -159,11 +160,11 @@ the run folder (``post.log``).
        VDD - 0.1 V and the N tail 780 mV.
    * - 4
      - ff_hot
-     - At CM 0.1 V the P pair keeps 128 mV of VSD, 58 mV above saturation, and
+     - At CM 0.1 V the P pair keeps 141 mV of VSD, 69 mV above saturation, and
        gm_sweep at ff_hot gives 5.28%. The output pfet's gate sits 0.20 V to
-       0.22 V under VDD, the top cascodes are 224 mV (CM 0.1 V) and 171 mV
-       (CM VDD - 0.1 V) short of saturation, and the open-loop gain falls to
-       23 dB to 49 dB. This part of the finding is still open.
+       0.22 V under VDD, the output-side top cascode is 221 mV (CM 0.1 V) and
+       171 mV (CM VDD - 0.1 V) short of saturation, and the open-loop gain
+       falls to 31.5 dB to 49.4 dB. This part of the finding is still open.
    * - 5
      - ss_cold
      - The class-AB loop fits. The output devices carry 20 uA at CM 0.1 V, the

@@ -1,0 +1,55 @@
+Open-loop gain at 125 C
+=======================
+
+The gain row fails at both hot corners. ac_open reads 50.8 dB, 68.2 dB and
+52.8 dB at ss_hot and 22.8 dB, 48.9 dB and 34.5 dB at ff_hot (CM 0.1 V, VDD/2
+and VDD - 0.1 V), against 72.4 dB, 85.2 dB and 70.9 dB at tt. The failure sits
+in the output stage's window, not in the benches.
+
+Both output devices run in weak inversion so that they stay saturated 0.1 V
+from a rail at tt. At 125 C the lvt thresholds fall (pfet_01v8_lvt near 0.2 V
+at ff) and weak-inversion saturation needs about four thermal voltages, near
+0.14 V. The output pfet's gate then sits only 0.20 V to 0.22 V under VDD at
+ff_hot, while the top folding source and cascode need about 0.3 V between
+them, so the top cascodes leave saturation and the first-stage gain collapses.
+With OUT 0.1 V from a rail the output device on that side is also at the edge
+of saturation at 125 C, which costs the second stage most of its gain.
+
+Attempts so far, each run through `signoff sim signoff/kelrail.toml ac_open`
+at tt, ss_hot and ff_hot on a copy of the cells with the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt (dB)
+     - ss_hot (dB)
+     - ff_hot (dB)
+   * - none (reference)
+     - 72.4 / 85.2 / 70.9
+     - 50.8 / 68.2 / 52.8
+     - 22.8 / 48.9 / 34.5
+   * - mirror-branch replica pfet twice as wide, so the two top cascodes see
+       the same drain voltage (kept)
+     - 72.4 / 85.2 / 70.9
+     - 51.5 / 68.2 / 52.5
+     - 31.5 / 49.4 / 31.5
+   * - and top cascodes widened from 160/1 to 320/1 (not kept: the extra
+       capacitance on NDN cost UGF and phase margin at ff_hot)
+     - 73.5 / 86.5 / 72.0
+     - 52.2 / 68.9 / 52.6
+     - 32.7 / 50.9 / 32.9
+   * - and the VCP triode device replaced by a res_high_po of 43, 30 or 22
+       squares of 0.35 um, so that the top source's drop does not grow with
+       temperature
+     - 72.9 / 85.4 / 70.6 (43); 68.3 / 80.1 / 64.0 (30); 63.2 / 74.7 / 57.2 (22)
+     - 53.2 / 70.2 / 55.2 (43); 53.2 / 70.0 / 54.3 (30); 51.6 / 68.3 / 50.4 (22)
+     - 31.8 / 49.8 / 32.2 (43); 32.0 / 50.3 / 32.2 (30); 33.2 / 52.4 / 32.8 (22)
+
+Giving the top source less voltage costs more gain at tt than it wins at 125 C,
+so the resistor was not kept. The balanced replica pair did remove most of the
+systematic offset at ff_hot, which brought settle, track and startup back
+within their limits there. A fix must raise the output pfet's source-gate
+voltage at hot without losing the saturation of both output devices near the
+rails, which is a change of the output stage and stays open for the corner
+work.
