@@ -35,9 +35,9 @@ xmfnr GP VABN GN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xmfpl NL VABP PL PL sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfnl PL VABN NL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bottom cascodes, L=1 for gm/gds near 100
-xmcnl NL VCN PDP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcnr GN VCN PDN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bottom cascodes, L=1 for gm/gds near 100, wide for a low saturation voltage when hot
+xmcnl NL VCN PDP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmcnr GN VCN PDN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * bottom mirror, five 15/4 fingers a side
 * 300 um^2 at gm/ID near 14 leaves 0.13 V of saturation voltage under PDP and PDN
