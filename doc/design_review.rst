@@ -57,8 +57,8 @@ under "Corner runs" below; everything else is hand calculation from the plan.
      - P-pair well tied to VDD, which is built. The output pfet's half of the
        fix is not met. The pfet runs in weak inversion so that it stays
        saturated 0.1 V from VDD, where the gain row is taken, and its gate then
-       sits only 0.20 V to 0.22 V under VDD at ff_hot. That leaves the top
-       cascodes 0.17 V to 0.22 V out of saturation there (see the note on gain
+       sits only about 0.25 V under VDD at ff_hot. That leaves the top
+       cascodes 0.12 V to 0.18 V out of saturation there (see the note on gain
        at 125 C). Closing both windows
        needs an architecture change, which is open on the pending list.
      - gm_sweep at ff_hot from CM = 0; ac_open at ff_hot; op bench at ff_hot.
@@ -160,17 +160,17 @@ the run folder (``post.log``).
        VDD - 0.1 V and the N tail 780 mV.
    * - 4
      - ff_hot
-     - At CM 0.1 V the P pair keeps 141 mV of VSD, 69 mV above saturation, and
-       gm_sweep at ff_hot gives 5.28%. The output pfet's gate sits 0.20 V to
-       0.22 V under VDD, the output-side top cascode is 221 mV (CM 0.1 V) and
-       171 mV (CM VDD - 0.1 V) short of saturation, and the open-loop gain
-       falls to 31.5 dB to 49.4 dB. This part of the finding is still open.
+     - At CM 0.1 V the P pair keeps 140 mV of VSD, 69 mV above saturation, and
+       gm_sweep at ff_hot gives 5.28%. The output pfet's gate sits about
+       0.25 V under VDD, the output-side top cascode is 176 mV (CM 0.1 V) and
+       119 mV (CM VDD - 0.1 V) short of saturation, and the open-loop gain
+       falls to 35.8 dB to 56.8 dB. This part of the finding is still open.
    * - 5
      - ss_cold
-     - The class-AB loop fits. The output devices carry 20 uA at CM 0.1 V, the
-       floating pfet and nfet keep 315 mV and 298 mV of margin, and the top
-       and bottom cascodes 363 mV and 247 mV. The least margin over every
-       device that must saturate is 37 mV, at the output pfet with OUT 0.1 V
+     - The class-AB loop fits. The output devices carry 19 uA at CM 0.1 V, the
+       floating pfet and nfet keep 282 mV and 263 mV of margin, and the top
+       and bottom cascodes 398 mV and 282 mV. The least margin over every
+       device that must saturate is 21 mV, at the output pfet with OUT 0.1 V
        from VDD.
    * - 7
      - tt, ss_cold

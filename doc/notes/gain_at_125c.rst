@@ -1,15 +1,16 @@
 Open-loop gain at 125 C
 =======================
 
-The gain row fails at both hot corners. ac_open reads 50.8 dB, 68.2 dB and
-52.8 dB at ss_hot and 22.8 dB, 48.9 dB and 34.5 dB at ff_hot (CM 0.1 V, VDD/2
-and VDD - 0.1 V), against 72.4 dB, 85.2 dB and 70.9 dB at tt. The failure sits
-in the output stage's window, not in the benches.
+The gain row fails at both hot corners. With the cells as they stand, ac_open
+reads 59.6 dB, 76.7 dB and 57.6 dB at ss_hot and 38.5 dB, 56.8 dB and 35.8 dB at
+ff_hot (CM 0.1 V, VDD/2 and VDD - 0.1 V), against 75.9 dB, 88.9 dB and 70.8 dB
+at tt (`signoff run signoff/kelrail.toml`). The failure sits in the output
+stage's window, not in the benches.
 
 Both output devices run in weak inversion so that they stay saturated 0.1 V
 from a rail at tt. At 125 C the lvt thresholds fall (pfet_01v8_lvt near 0.2 V
 at ff) and weak-inversion saturation needs about four thermal voltages, near
-0.14 V. The output pfet's gate then sits only 0.20 V to 0.22 V under VDD at
+0.14 V. The output pfet's gate then sits only about 0.25 V under VDD at
 ff_hot, while the top folding source and cascode need about 0.3 V between
 them, so the top cascodes leave saturation and the first-stage gain collapses.
 With OUT 0.1 V from a rail the output device on that side is also at the edge
@@ -25,7 +26,7 @@ at tt, ss_hot and ff_hot on a copy of the cells with the change:
      - tt (dB)
      - ss_hot (dB)
      - ff_hot (dB)
-   * - none (reference)
+   * - the cells before these changes (reference)
      - 72.4 / 85.2 / 70.9
      - 50.8 / 68.2 / 52.8
      - 22.8 / 48.9 / 34.5
@@ -46,8 +47,22 @@ at tt, ss_hot and ff_hot on a copy of the cells with the change:
      - 53.2 / 70.2 / 55.2 (43); 53.2 / 70.0 / 54.3 (30); 51.6 / 68.3 / 50.4 (22)
      - 31.8 / 49.8 / 32.2 (43); 32.0 / 50.3 / 32.2 (30); 33.2 / 52.4 / 32.8 (22)
 
+   * - output pfet narrowed from 300/1 to 150/1, bottom cascodes widened from
+       16/1 to 48/1 and the VCN triode device from 1.8/4 to 2.6/4 (kept)
+     - 75.9 / 88.9 / 70.8
+     - 59.6 / 76.7 / 57.6
+     - 38.5 / 56.8 / 35.8
+   * - and the top folding sources at L = 8 um instead of 6 um
+     - 76.3 / 89.4 / 71.5
+     - 59.9 / 77.1 / 58.2
+     - 37.7 / 56.0 / 35.6
+
 Giving the top source less voltage costs more gain at tt than it wins at 125 C,
-so the resistor was not kept. The balanced replica pair did remove most of the
+so the resistor was not kept. The narrower output pfet has a larger
+source-gate voltage at the same current, which is the only change here that
+moved the hot corners by several decibels, and it still keeps 70.8 dB at tt
+with OUT 0.1 V from VDD. Longer top sources changed little. The balanced
+replica pair removed most of the
 systematic offset at ff_hot, which brought settle, track and startup back
 within their limits there. A fix must raise the output pfet's source-gate
 voltage at hot without losing the saturation of both output devices near the
