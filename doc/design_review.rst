@@ -212,7 +212,7 @@ reads the change of the servo offset at tt, CM = VDD/2, without mismatch:
      - 0.44 mV
      - 1.25 mV
    * - top source (100/6 lvt)
-     - +0.469
+     - +0.468
      - 2 x 8
      - 0.45 mV
      - 0.84 mV
@@ -224,5 +224,6 @@ reads the change of the servo offset at tt, CM = VDD/2, without mismatch:
 
 The sigma of a finger comes from the mismatch slopes of the plan (10.9 mV·um
 for pfet_01v8_lvt, 3.4 mV·um for nfet_01v8). The three shares add to about
-2.0 mV, and the 30-seed offset run at tt gives 6.1 mV as mean plus 3 sigma at
-mid-supply, which agrees. The offset at mid-supply without mismatch is 0.50 mV.
+2.0 mV, and the 30-seed offset run at tt gives 5.9 mV as mean plus 3 sigma at
+mid-supply (`signoff sim signoff/kelrail.toml offset --corner tt`), which
+agrees. The offset at mid-supply without mismatch is 0.21 mV.

@@ -21,3 +21,7 @@ source keeps about 0.2 V. The same run then gave the cascode 0.05 V of margin
 and 72.7 dB of gain at ff_hot, with the class-AB window at ss_cold still open
 (floating pfet 0.06 V above its saturation voltage). The lower gm/ID raises the
 top sources' weight in the offset, which the offset table by group tracks.
+
+The output pfet was later moved to weak inversion so that it stays saturated
+0.1 V from VDD, where the gain row is taken (note on first-stage gain). That
+brought this problem back at 125 C, and it is open (note on gain at 125 C).
