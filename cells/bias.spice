@@ -3,7 +3,7 @@
 .subckt bias IBIAS VDD VSS VBP VCP VCN VBN VREF VABP VABN
 
 * nfet reference, 2.5 uA a finger at VBN
-* L=2 keeps channel-length error small; 0.42 uA/um sits at gm/ID near 8
+* L=2 keeps channel-length error small; 0.42 uA/um sits near gm/ID 18
 xmnref1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bias-line low-pass with the mirror gates
@@ -30,7 +30,7 @@ xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6
 xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcntri XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
-* class-AB stacks at a quarter of the output devices' density ratio
+* class-AB stacks, 5 uA each through quarter-width replicas of the output and floating devices
 xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
 xmabnf VABN VABN XABN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
