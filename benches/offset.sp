@@ -18,9 +18,10 @@ cl out 0 2p
 
 * DC servo: an ideal bench amplifier, limited to 1 V about the input, drives INN
 * until OUT sits at VDD/2. Without the limit, some samples near the top rail fail
-* to find an operating point.
+* to find an operating point. A gain of 100 leaves OUT within vos/100 of
+* mid-supply; a higher gain stalls the operating point of a 90 dB buffer.
 vmid mid 0 {vdd/2}
-bservo inn 0 v={cm}+tanh(1e3*(v(out)-v(mid)))
+bservo inn 0 v={cm}+tanh(1e2*(v(out)-v(mid)))
 
 .control
 set num_threads=1

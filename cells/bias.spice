@@ -15,8 +15,8 @@ xmnbp1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xmnbp2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp4 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * top cascode gate
 * the diode runs at the cascode's density; the triode device sets the source's VDS
@@ -26,12 +26,12 @@ xmncp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xmncp2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bottom cascode gate
-xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcntri XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * class-AB stacks, 5 uA each through quarter-width replicas of the output and floating devices
-xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmabnf VABN VABN XABN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmabpo XABP XABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1 ad=10.88 as=10.88 pd=75.58 ps=75.58

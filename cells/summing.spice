@@ -3,23 +3,24 @@
 .subckt summing VDD VSS NDP NDN PDP PDN VBP VCP VCN VABP VABN GP GN
 
 * top folding sources, 40 uA a side in eight 5 uA fingers
-* 4800 um^2 a side at gm/ID near 16: L=6 for the first-stage gain, low saturation voltage for the ff and 125 C stack
-xmsl1 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl2 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl3 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl4 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl5 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl6 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl7 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsl8 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr1 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr2 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr3 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr4 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr5 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
-xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=6 ad=29 as=29 pd=200.6 ps=200.6
+* pfet_01v8 30/4, 960 um^2 a side at gm/ID near 12: gm/gds near 1500 sets the first-stage gain;
+* its 1.3 V source-gate voltage at ss and -40 C still leaves VBP 0.3 V above VSS
+xmsl1 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl2 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl3 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl4 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl5 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl6 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl7 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsl8 NDP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr1 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr2 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr3 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr4 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr5 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr6 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr7 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsr8 NDN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * top cascodes, L=1 for gm/gds near 70, 0.25 uA/um for a low saturation voltage when hot
 xmcpl PL VCP NDP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
