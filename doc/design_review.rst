@@ -43,9 +43,10 @@ under "Corner runs" below; everything else is hand calculation from the plan.
        near 8.4 mV at VDD/2, and the folding loads enter multiplied by 3 to 5,
        about 18 mV against the 9 mV limit.
      - blocker
-     - P pair of at least 120 um² a device, top folding sources and bottom
-       mirror at long L and large area, sigma targets 2.2 mV at mid-supply and
-       3.0 mV at the rails.
+     - P pair of at least 120 um² a device (built: 8 fingers of 30/0.5),
+       top folding sources of pfet_01v8 at 960 um² a side (8 fingers of 30/4)
+       and a bottom mirror of nfet_01v8 at 300 um² a side (5 fingers of 15/4),
+       sigma targets 2.2 mV at mid-supply and 3.0 mV at the rails.
      - offset with 30 seeds at every locked CM; offset table by device group;
        stability at ff_cold for the mirror doublet.
    * - 4
@@ -160,16 +161,16 @@ the run folder (``post.log``).
        VDD - 0.1 V and the N tail 780 mV.
    * - 4
      - ff_hot
-     - At CM 0.1 V the P pair keeps 140 mV of VSD, 69 mV above saturation, and
+     - At CM 0.1 V the P pair keeps 147 mV of VSD, 75 mV above saturation, and
        gm_sweep at ff_hot gives 5.28%. The output pfet's gate sits about
-       0.25 V under VDD, the output-side top cascode is 176 mV (CM 0.1 V) and
-       119 mV (CM VDD - 0.1 V) short of saturation, and the open-loop gain
-       falls to 35.8 dB to 56.8 dB. This part of the finding is still open.
+       0.25 V under VDD, the output-side top cascode is 175 mV (CM 0.1 V) and
+       120 mV (CM VDD - 0.1 V) short of saturation, and the open-loop gain
+       falls to 39.8 dB to 60.9 dB. This part of the finding is still open.
    * - 5
      - ss_cold
      - The class-AB loop fits. The output devices carry 19 uA at CM 0.1 V, the
-       floating pfet and nfet keep 282 mV and 263 mV of margin, and the top
-       and bottom cascodes 398 mV and 282 mV. The least margin over every
+       floating pfet and nfet keep 282 mV and 266 mV of margin, and the top
+       and bottom cascodes 397 mV and 288 mV. The least margin over every
        device that must saturate is 21 mV, at the output pfet with OUT 0.1 V
        from VDD.
    * - 7
@@ -207,23 +208,24 @@ reads the change of the servo offset at tt, CM = VDD/2, without mismatch:
      - 2.81 mV
      - 1.35 mV
    * - bottom mirror (15/4)
-     - +0.902
+     - +0.876
      - 2 x 5
      - 0.44 mV
-     - 1.25 mV
-   * - top source (100/6 lvt)
-     - +0.468
+     - 1.22 mV
+   * - top source (30/4)
+     - +0.432
      - 2 x 8
-     - 0.45 mV
-     - 0.84 mV
+     - 0.54 mV
+     - 0.93 mV
    * - top cascode, N pair, P tail, floating pfet, output pfet
-     - under 0.04
+     - under 0.03
      -
      -
      - small
 
 The sigma of a finger comes from the mismatch slopes of the plan (10.9 mV·um
-for pfet_01v8_lvt, 3.4 mV·um for nfet_01v8). The three shares add to about
-2.0 mV, and the 30-seed offset run at tt gives 5.9 mV as mean plus 3 sigma at
+for pfet_01v8_lvt, 5.9 mV·um for pfet_01v8, 3.4 mV·um for nfet_01v8). The
+three shares add to about 2.0 mV, and the 30-seed offset run at tt gives 6.8 mV
+as mean plus 3 sigma at
 mid-supply (`signoff sim signoff/kelrail.toml offset --corner tt`), which
-agrees. The offset at mid-supply without mismatch is 0.21 mV.
+agrees. The offset at mid-supply without mismatch is 0.20 mV.

@@ -17,3 +17,10 @@ sources moved to L = 6 um, and both cascodes moved to L = 1 um. ac_open at tt
 then read 72.4 dB, 85.2 dB and 70.9 dB at CM 0.1 V, VDD/2 and VDD - 0.1 V, and
 75.9 dB, 88.9 dB and 70.8 dB with the cells as they stand
 (`signoff sim signoff/kelrail.toml ac_open --corner tt`).
+
+The lvt top sources still had gm/gds near 300 at L = 6 um. pfet_01v8 at
+L = 4 um reaches about 1500 at the same gm/ID, and its 1.16 V threshold at ss
+and -40 C still leaves the VBP line 0.3 V above VSS, which the nfet sink under
+the VBP diode needs. With eight 30/4 fingers a side (960 um²) the gain at tt
+became 78.0 dB, 91.3 dB and 73.8 dB. The higher gain stalled the operating point
+of the offset and CMRR benches, whose servo gain was lowered from 1000 to 100.

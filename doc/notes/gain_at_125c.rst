@@ -1,9 +1,9 @@
 Open-loop gain at 125 C
 =======================
 
-The gain row fails at both hot corners. With the cells as they stand, ac_open
-reads 59.6 dB, 76.7 dB and 57.6 dB at ss_hot and 38.5 dB, 56.8 dB and 35.8 dB at
-ff_hot (CM 0.1 V, VDD/2 and VDD - 0.1 V), against 75.9 dB, 88.9 dB and 70.8 dB
+The gain row fails at both hot corners, near the rails at ss_hot and at every CM at ff_hot. With the cells as they stand, ac_open
+reads 62.2 dB, 79.3 dB and 60.2 dB at ss_hot and 42.4 dB, 60.9 dB and 39.8 dB at
+ff_hot (CM 0.1 V, VDD/2 and VDD - 0.1 V), against 78.0 dB, 91.3 dB and 73.8 dB
 at tt (`signoff run signoff/kelrail.toml`). The failure sits in the output
 stage's window, not in the benches.
 
@@ -56,12 +56,17 @@ at tt, ss_hot and ff_hot on a copy of the cells with the change:
      - 76.3 / 89.4 / 71.5
      - 59.9 / 77.1 / 58.2
      - 37.7 / 56.0 / 35.6
+   * - instead, the top folding sources as pfet_01v8 30/4 fingers (kept)
+     - 78.0 / 91.3 / 73.8
+     - 62.2 / 79.3 / 60.2
+     - 42.4 / 60.9 / 39.8
 
 Giving the top source less voltage costs more gain at tt than it wins at 125 C,
 so the resistor was not kept. The narrower output pfet has a larger
 source-gate voltage at the same current, which is the only change here that
 moved the hot corners by several decibels, and it still keeps 70.8 dB at tt
-with OUT 0.1 V from VDD. Longer top sources changed little. The balanced
+with OUT 0.1 V from VDD. Longer lvt top sources changed little, while pfet_01v8 sources, with five
+times the output resistance, raised every corner by 2 dB to 4 dB. The balanced
 replica pair removed most of the
 systematic offset at ff_hot, which brought settle, track and startup back
 within their limits there. A fix must raise the output pfet's source-gate

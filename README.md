@@ -24,29 +24,29 @@ The table below is the typical corner (tt, 1.8 V, 27 C, 1.62 V where a row sets 
 | Row | Figure | Limit | Worst at tt | Unit | Where | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | gm_flat | gm_sweep.gm_dev_pct | <= 15 | 4.594 | % | tt | schematic | signoff sim signoff/kelrail.toml gm_sweep --corner tt |
-| gain | ac_open.gain_db | >= 70 | 70.82 | dB | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_open --corner tt |
-| ugf | ac_loop.ugf_mhz | >= 5 | 7.788 | MHz | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_loop --corner tt |
-| pm | ac_loop.pm_deg | >= 55 | 71.53 | deg | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_loop --corner tt |
-| stability | stability.pm_min_deg | >= 55 | 69.75 | deg | tt | schematic | signoff sim signoff/kelrail.toml stability --corner tt |
-| settle | step.settle_us | <= 1.5 | 0.6089 | us | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml step --corner tt |
-| offset_mid | offset.vos_mv | -9 to 9 | 5.912 | mV | tt cmside=0, 3sigma of 30 samples | schematic | signoff sim signoff/kelrail.toml offset --corner tt |
-| offset_rail | offset.vos_mv | -12 to 12 | 6.585 | mV | tt cmgap=0.1 cmside=1, 3sigma of 30 samples | schematic | signoff sim signoff/kelrail.toml offset --corner tt |
-| cmrr | cmrr.cmrr_db | >= 70 | 78.47 | dB | tt | schematic | signoff sim signoff/kelrail.toml cmrr --corner tt |
-| psrr | psrr.psrr_db | >= 55 | 65.54 | dB | tt | schematic | signoff sim signoff/kelrail.toml psrr --corner tt |
-| swing_high | swing.gap_high_mv | <= 150 | 4.121 | mV | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml swing --corner tt |
-| swing_low | swing.gap_low_mv | <= 150 | 1.918 | mV | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml swing --corner tt |
-| iq | iq.iq_ua | <= 300 | 180.9 | uA | tt | schematic | signoff sim signoff/kelrail.toml iq --corner tt |
-| track_tt | track.err_mv | <= 3 | 0.8219 | mV | tt | schematic | signoff sim signoff/kelrail.toml track --corner tt |
-| track | track.err_mv | <= 5 | 0.8219 | mV | tt | schematic | signoff sim signoff/kelrail.toml track --corner tt |
+| gain | ac_open.gain_db | >= 70 | 73.81 | dB | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_open --corner tt |
+| ugf | ac_loop.ugf_mhz | >= 5 | 7.815 | MHz | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_loop --corner tt |
+| pm | ac_loop.pm_deg | >= 55 | 71.56 | deg | tt cmgap=0.1 cmside=1 | schematic | signoff sim signoff/kelrail.toml ac_loop --corner tt |
+| stability | stability.pm_min_deg | >= 55 | 69.89 | deg | tt | schematic | signoff sim signoff/kelrail.toml stability --corner tt |
+| settle | step.settle_us | <= 1.5 | 0.6599 | us | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml step --corner tt |
+| offset_mid | offset.vos_mv | -9 to 9 | 6.79 | mV | tt cmside=0, 3sigma of 30 samples | schematic | signoff sim signoff/kelrail.toml offset --corner tt |
+| offset_rail | offset.vos_mv | -12 to 12 | 7.273 | mV | tt cmgap=0 cmside=-1, 3sigma of 30 samples | schematic | signoff sim signoff/kelrail.toml offset --corner tt |
+| cmrr | cmrr.cmrr_db | >= 70 | 78.72 | dB | tt | schematic | signoff sim signoff/kelrail.toml cmrr --corner tt |
+| psrr | psrr.psrr_db | >= 55 | 65.64 | dB | tt | schematic | signoff sim signoff/kelrail.toml psrr --corner tt |
+| swing_high | swing.gap_high_mv | <= 150 | 4.053 | mV | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml swing --corner tt |
+| swing_low | swing.gap_low_mv | <= 150 | 1.83 | mV | tt vdd=1.62 | schematic | signoff sim signoff/kelrail.toml swing --corner tt |
+| iq | iq.iq_ua | <= 300 | 175.3 | uA | tt | schematic | signoff sim signoff/kelrail.toml iq --corner tt |
+| track_tt | track.err_mv | <= 3 | 0.8093 | mV | tt | schematic | signoff sim signoff/kelrail.toml track --corner tt |
+| track | track.err_mv | <= 5 | 0.8093 | mV | tt | schematic | signoff sim signoff/kelrail.toml track --corner tt |
 | startup | startup.startup_us | <= 5 | 0 | us | tt cmgap=0.1 cmside=-1 | schematic | signoff sim signoff/kelrail.toml startup --corner tt |
 
-At the other corners every row is met except the open-loop gain at 125 C (35.8 dB to 56.8 dB at ff_hot, and 57.6 dB and 59.6 dB at ss_hot with CM 0.1 V from a rail), which `signoff run signoff/kelrail.toml` reports and `signoff/pending` explains. The PSRR stretch row, which gates nothing, reads 54.9 dB at ff_hot. The input gm against common mode at tt is plotted in doc/gm_sweep_tt.png. Its 4.6% ripple comes mostly from a residual N-tail current of about 0.3 uA that flows from CM 0.3 V up, from the dip where the loop law bends too far at the crossing (CM 1.28 V), and from body effect, which raises gm by 1.5% to 3% across each single-pair region.
+At the other corners every row is met except the open-loop gain at 125 C (39.8 dB to 60.9 dB at ff_hot, and 60.2 dB and 62.2 dB at ss_hot with CM 0.1 V from a rail), which `signoff run signoff/kelrail.toml` reports and `signoff/pending` explains. The input gm against common mode at tt is plotted in doc/gm_sweep_tt.png. Its 4.6% ripple comes mostly from a residual N-tail current of about 0.3 uA that flows from CM 0.3 V up, from the dip where the loop law bends too far at the crossing (CM 1.28 V), and from body effect, which raises gm by 1.5% to 3% across each single-pair region.
 
 ## Design
 
 The P pair (pfet_01v8_lvt, 8 fingers of 30/0.5 a side, 120 um² a device) sits in an n-well tied to VDD. The N pair is nfet_01v8_lvt, 4 fingers of 5/1.5 a side. Both pairs run in weak inversion at 1.62 V, where gm is nearly proportional to current, so the square-root loop was fitted to the pairs' own gm sweep. It keeps IN + IP close to constant with M·Iref = 12.5 uA, M = 2.2 and a standing current of about one Iref (Iref near 5.7 uA). The P tail's current is taken away by a current switch with its gate at VREF. The loop subtracts the switch current from a half-scale replica of the tail that drains through a half-scale replica of the switch, so the replica sits at the real tail's drain voltage. An alternating translinear loop sets the N tail, which is clamped at M·Iref by a shunt. VREF is made in the bias block as VDD less a switch replica and one saturation voltage, and reaches the switch through a triode pfet chain and a 3.2 pF MIM capacitor (a 2.2 kHz corner at tt).
 
-The summing stage folds the N-pair drains into pfet_01v8_lvt sources of 40 uA a side (8 fingers of 100/6, 4800 um² a side) with cascodes at L = 1 um, and the P-pair drains into a cascoded nfet_01v8 mirror (5 fingers of 15/4 a side, 300 um²). A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 20 uA in the weak-inversion output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Two 1.12 pF cap_mim_m3_1 Miller capacitors return from OUT to the output-side folding nodes. The quiescent current is about 180 uA at tt.
+The summing stage folds the N-pair drains into pfet_01v8 sources of 40 uA a side (8 fingers of 30/4, 960 um² a side) with pfet_01v8_lvt cascodes at L = 1 um, and the P-pair drains into a cascoded nfet_01v8 mirror (5 fingers of 15/4 a side, 300 um²). A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 20 uA in the weak-inversion output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Two 1.12 pF cap_mim_m3_1 Miller capacitors return from OUT to the output-side folding nodes. The quiescent current is about 175 uA at tt.
 
 Design notes for each failure met on the way are in doc/notes/, and the review of the plan with its corner runs is doc/design_review.rst.
 
