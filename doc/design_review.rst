@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit was drawn. The table keeps each
-finding with the case that shows it, how bad it is, what was changed, and the
-test or run that covers it. Figures marked as measured come from the runs listed
-under "Corner runs" below; everything else is hand calculation from the plan.
+The table keeps each fault found in the plan before the first circuit was
+drawn, with the case that shows it, how bad it is, what was changed, and the
+test or run that covers it. The figures in the table are hand calculations
+from the plan. Measured figures are in the sections below, each with the
+command that made it.
 
 .. list-table::
    :header-rows: 1
