@@ -13,3 +13,6 @@ B and C are now nfet_01v8_lvt with their sources on LS, so their body effect
 cancels, while A and D stay nfet_01v8 at VSS. The threshold step between the
 two device types lifts LS to 0.24 V to 0.39 V across the corners. The sink line
 on LS runs at low saturation voltage and the P copy runs at low density.
+
+The figures for the first version come from its gm sweep and operating-point
+runs at tt.

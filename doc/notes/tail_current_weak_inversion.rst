@@ -15,3 +15,6 @@ by 16% to 20% in the same fit.
 
 The lower tail current lowers the slew rate to about M·Iref over the Miller
 capacitance, near 6 V/us. The step bench still settles in about 0.6 us at tt.
+
+The figures for the plan's currents come from the gm sweep bench run at tt on
+that earlier version of the input core.

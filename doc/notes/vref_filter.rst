@@ -12,3 +12,6 @@ out longer devices.
 The first saturation-voltage element of the VREF generator, a self-cascode
 pfet at W/L = 1/4, dropped 0.59 V and left the replica tail at 0.47 V. At 4/1
 it drops 0.17 V to 0.21 V across the corners.
+
+The VREF figures come from operating-point runs of the bias block with the
+input core at ss_cold and at tt.
