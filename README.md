@@ -46,7 +46,7 @@ At the other corners every row is met except the open-loop gain at 125 C (39.8 d
 
 The P pair (pfet_01v8_lvt, 8 fingers of 30/0.5 a side, 120 um² a device) sits in an n-well tied to VDD. The N pair is nfet_01v8_lvt, 4 fingers of 5/1.5 a side. Both pairs run in weak inversion at 1.62 V, where gm is nearly proportional to current, so the square-root loop was fitted to the pairs' own gm sweep. It keeps IN + IP close to constant with M·Iref = 12.5 uA, M = 2.2 and a standing current of about one Iref (Iref near 5.7 uA). The P tail's current is taken away by a current switch with its gate at VREF. The loop subtracts the switch current from a half-scale replica of the tail that drains through a half-scale replica of the switch, so the replica sits at the real tail's drain voltage. An alternating translinear loop sets the N tail, which is clamped at M·Iref by a shunt. VREF is made in the bias block as VDD less a switch replica and one saturation voltage, and reaches the switch through a low-pass of triode pfets and a 3.2 pF MIM capacitor.
 
-The summing stage folds the N-pair drains into pfet_01v8 sources of 40 uA a side (8 fingers of 30/4, 960 um² a side) with pfet_01v8_lvt cascodes at L = 1 um, and the P-pair drains into a cascoded nfet_01v8 mirror (5 fingers of 15/4 a side, 300 um²). A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 20 uA in the weak-inversion output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Two 1.12 pF cap_mim_m3_1 Miller capacitors return from OUT to the output-side folding nodes. The quiescent current is about 175 uA at tt.
+The summing stage folds the N-pair drains into pfet_01v8 sources of 40 uA a side (8 fingers of 30/4, 960 um² a side) with pfet_01v8_lvt cascodes at L = 1 um, and the P-pair drains into a cascoded nfet_01v8 mirror (5 fingers of 15/4 a side, 300 um²). A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 20 uA in the weak-inversion output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Two 1.12 pF cap_mim_m3_1 Miller capacitors return from OUT to the output-side folding nodes. The quiescent current is 175 uA at tt (the iq row above).
 
 Design notes for each failure met on the way are in doc/notes/, and the review of the plan with its corner runs is doc/design_review.rst.
 
