@@ -24,6 +24,10 @@ tran 100n 500u 0 500n
 * the bypass must stay off, or VREF simply follows the supply
 let fired = -1
 meas tran fired max v(xdut.xbias.en) from=0 to=500u
+if fired lt -0.5
+  echo "vref_ripple: the bypass enable could not be read"
+  set broken = 1
+end
 if fired gt 0.5
   echo "vref_ripple: the bypass turned on under ripple ($&fired V on its enable)"
   set broken = 1
@@ -37,6 +41,10 @@ let lowest = -1
 meas tran window max apart from=200u to=500u
 meas tran highest max v(xdut.vref) from=200u to=500u
 meas tran lowest min v(xdut.vref) from=200u to=500u
+if window lt 0
+  echo "vref_ripple: VREF or its unfiltered node could not be read"
+  set broken = 1
+end
 let window = window*1e3
 let ripple = (highest-lowest)*1e3
 echo "vref_ripple: VREF moves $&ripple mV peak to peak"

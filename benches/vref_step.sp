@@ -32,6 +32,10 @@ let downend = -1
 let upend = -1
 meas tran downend find deviation at=204u
 meas tran upend find deviation at=405u
+if downend lt 0 or upend lt 0
+  echo "vref_step: VREF or its unfiltered node could not be read"
+  set broken = 1
+end
 if downend ge 0.01
   echo "vref_step: VREF is still more than 1% from its unfiltered node 199 us after the step down"
   set broken = 1
@@ -57,6 +61,10 @@ let enddown = -1
 let endup = -1
 meas tran enddown find v(xdut.xbias.en) at=204u
 meas tran endup find v(xdut.xbias.en) at=405u
+if enddown lt -0.5 or endup lt -0.5
+  echo "vref_step: the bypass enable could not be read"
+  set broken = 1
+end
 if enddown gt 0.5 or endup gt 0.5
   echo "vref_step: the bypass is still on 200 us after a step"
   set broken = 1
