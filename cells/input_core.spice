@@ -171,22 +171,4 @@ xmninn2 NDP INN NCS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5 ad=1.45 as=1.45 pd
 xmninn3 NDP INN NCS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmninn4 NDP INN NCS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wiring estimates
-cwvpt VPT VSS 10f
-cwpcs PCS VSS 10f
-cwrcs RCS VSS 10f
-cwrsd RSD VSS 10f
-cwswd SWD VSS 10f
-cwswx SWX VSS 10f
-cwswy SWY VSS 10f
-cwvcs VCS VSS 10f
-cwvnl VNL VSS 10f
-cwls LS VSS 10f
-cwlg1 LG1 VSS 10f
-cwlg2 LG2 VSS 10f
-cwlq LQ VSS 10f
-cwnz NZ VSS 10f
-cwnw NW VSS 10f
-cwncs NCS VSS 10f
-
 .ends input_core
