@@ -3,17 +3,24 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables results test unit signoff plots clean
+.PHONY: all tables layout layout-plot results test unit signoff plots clean
 
-all: tables results
+all: tables layout results
 
 tables:
 	$(PYTHON) sizing/gmid.py build
 
+# the script takes a second, so it runs every time
+layout:
+	$(PYTHON) layout/input_core.py -o build/layout/input_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/input_core.gds -o doc/input_core_layout.png
+
 results:
 	$(PYTHON) scripts/results_table.py --corner tt
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) scripts/run_pytest.py tests
