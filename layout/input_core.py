@@ -119,10 +119,10 @@ class Canvas:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
 
 
-def spread(count, length, pitch, size=CONTACT, margin=0.0):
+def spread(length, pitch, size=CONTACT, margin=0.0):
     """Centres of as many cuts of `size` at `pitch` as fit in `length` less `margin` each end."""
     usable = length - 2 * margin
-    number = max(1, int((usable - size) / pitch + 1e-9) + 1) if count is None else count
+    number = max(1, int((usable - size) / pitch + 1e-9) + 1)
     span = size + (number - 1) * pitch
     start = (length - span) / 2 + size / 2
     return [start + i * pitch for i in range(number)]
@@ -272,13 +272,13 @@ def draw_finger(canvas, finger, x, y, track_y, gate_track_y, stubs):
     # source and drain straps
     for offset, net in ((0.06, source), (SOURCE_DRAIN + length + 0.055, drain)):
         cx = x + offset + CONTACT / 2
-        licons = spread(None, width, LICON_PITCH, margin=0.06)
+        licons = spread(width, LICON_PITCH, margin=0.06)
         for cy in licons:
             canvas.square(LICON, cx, y + cy, CONTACT)
         li_bottom = y + licons[0] - CONTACT / 2 - 0.08
         li_top = y + licons[-1] + CONTACT / 2 + 0.08
         canvas.box(LI, cx - CONTACT / 2, li_bottom, cx + CONTACT / 2, li_top)
-        mcons = spread(None, li_top - li_bottom, MCON_PITCH)
+        mcons = spread(li_top - li_bottom, MCON_PITCH)
         for cy in mcons:
             canvas.square(MCON, cx, li_bottom + cy, CONTACT)
         top = li_bottom + mcons[-1] + CONTACT / 2 + 0.06
@@ -287,7 +287,7 @@ def draw_finger(canvas, finger, x, y, track_y, gate_track_y, stubs):
 
     # gate head
     cx = x + SOURCE_DRAIN + length / 2
-    heads = spread(None, length, LICON_PITCH, margin=0.05)
+    heads = spread(length, LICON_PITCH, margin=0.05)
     y_licon = y + width + 0.25
     for hx in heads:
         canvas.box(LICON, x + SOURCE_DRAIN + hx - CONTACT / 2, y_licon, x + SOURCE_DRAIN + hx + CONTACT / 2, y_licon + CONTACT)
@@ -306,12 +306,12 @@ def draw_tap_strip(canvas, x0, x1, y):
     canvas.box(TAP, x0, y, x1, y + TAP_WIDTH)
     canvas.box(LI, x0, y, x1, y + TAP_WIDTH)
     inner = x0 + TAP_WIDTH + 0.2
-    for cx in spread(None, x1 - TAP_WIDTH - 0.2 - inner, 0.5):
+    for cx in spread(x1 - TAP_WIDTH - 0.2 - inner, 0.5):
         canvas.square(LICON, inner + cx, y + TAP_WIDTH / 2, CONTACT)
 
 
 def draw_group(canvas, ring_net, kind, rows, y0, x0, tracks):
-    """A well group: ring, rows, tap strips and channel tracks. Returns its top."""
+    """A well group: ring, rows, tap strips and channel tracks. Returns its top, right edge and via sites."""
     rows = build_rows(rows)
     tap_implant = NSDM if kind == "p" else PSDM
     device_implant = PSDM if kind == "p" else NSDM
@@ -329,7 +329,6 @@ def draw_group(canvas, ring_net, kind, rows, y0, x0, tracks):
 
     y = y0 + TAP_WIDTH + 0.6
     row_tracks = []
-    gate_tracks_below = {}
     for index, (row, _) in enumerate(placed):
         sd_nets = nets_of(row, "sd")
         if index == 0 and ring_net not in sd_nets:
@@ -360,9 +359,9 @@ def draw_group(canvas, ring_net, kind, rows, y0, x0, tracks):
     for x in (x0, x_right - TAP_WIDTH):
         canvas.box(TAP, x, y0, x + TAP_WIDTH, y_top)
         canvas.box(LI, x, y0, x + TAP_WIDTH, y_top)
-        for cy in spread(None, y_top - y0, 0.5, margin=0.12):
+        for cy in spread(y_top - y0, 0.5, margin=0.12):
             canvas.square(LICON, x + TAP_WIDTH / 2, y0 + cy, CONTACT)
-    for cy in spread(None, y_top - y0, MCON_PITCH + 0.14, margin=0.1):
+    for cy in spread(y_top - y0, MCON_PITCH + 0.14, margin=0.1):
         canvas.square(MCON, x0 + TAP_WIDTH / 2, y0 + cy, CONTACT)
     canvas.box(MET1, x0, y0, x0 + TAP_WIDTH, y_top)
     canvas.box(tap_implant, x0 - 0.125, y0 - 0.125, x_right + 0.125, y0 + TAP_WIDTH + 0.125)

@@ -1,0 +1,90 @@
+Input core layout
+=================
+
+The input core is drawn by ``layout/input_core.py`` (``make layout`` writes
+``build/layout/input_core.gds``) and signed off by
+``signoff run signoff/input_core.toml``: Magic and KLayout DRC, netgen LVS,
+Magic extraction, and the gm sweep at every corner on the extracted core. The
+picture in ``doc/input_core_layout.png`` comes from ``make layout-plot``.
+
+Floorplan
+---------
+
+Every device is drawn as single-gate fingers in rows, and the cell is three
+well groups stacked from the bottom up. The block is 103.8 um wide and
+289.1 um tall (30,000 um²).
+
+================  =====================================================================
+Group             Rows, bottom first
+================  =====================================================================
+N (p-tap ring)    N pair in two rows (ABAB over BABA); N tail with its diode beside the
+                  P-current copy; switch-mirror cascodes beside the mirror; the loop's
+                  B, C and D with the VNL sinks; the clamp and the small 1/8 devices
+P pair (n-well)   two rows of 16 fingers of 15/0.5 (ABAB over BABA), well tied to VDD
+                  through its own ring
+Tails (n-well)    the switch and its replica in one row (replica at the centre), the
+                  LQ copies beside them; then the 44 pfet_01v8 20/4 units of the P
+                  tail, its replica, the unit line, the mirror bias, the VNL line and
+                  the loop feeds in a 4 by 11 array
+================  =====================================================================
+
+Each matched set is placed point-symmetric about its own centre, so every device
+of the set has the same centroid. A set with an odd count puts one finger at the
+centre, or faces a dummy where the grid has no centre (the N-tail diode). Every
+row ends in a dummy at each side, with gate, drain and source on the rail, which
+signoff drops before the LVS compare. The P pair's 30/0.5 fingers and the loop's
+64/4 B device are drawn as two and four fingers of the same length, so every
+point of diffusion is within 15 um of a tap.
+
+Each row has a tap strip under it that joins the ring of its group. Sources and
+drains drop on metal1 to met2 tracks in the channel below the row, and gates rise
+to met2 tracks in the channel above. Every net has one met3 trunk at the right
+edge, and the port trunks end in the labelled metal1 pads on top. VBP passes
+through the block unused, so its pad stands alone.
+
+The device table at the top of the script holds the size, count and fingers of
+every schematic device, and the placement follows it. A size change is one line
+there and the same change in ``cells/input_core.spice``.
+
+Results
+-------
+
+``signoff run signoff/input_core.toml`` ends SIGNOFF PASS: no DRC error in
+Magic or KLayout, a unique LVS match (50 devices and 27 nets after merging),
+277 extracted capacitors, and gm_flat met at every corner.
+
+=========  ===========
+Corner     gm_flat (%)
+=========  ===========
+tt         4.50
+ss_cold    6.60
+ss_hot     7.05
+ff_cold    7.90
+ff_hot     5.28
+=========  ===========
+
+Extraction moves the buffer's UGF by about 1% (5.23 MHz extracted against
+5.29 MHz on the schematic without wire loads, at ff_hot with CM VDD - 0.1 V,
+from ``signoff sim signoff/kelrail.toml ac_loop --corner ff_hot -j 2``, with
+and without ``--schematic``).
+
+Minimum met3 area
+-----------------
+
+The first GDS failed met3.6 in both decks. A net with a single track got a met3
+trunk only 0.4 um long, 0.16 um² against 0.24 um². Every trunk now runs at
+least 0.8 um.
+
+The gm sweep on a drawn core
+----------------------------
+
+Under the analog configuration only input_core is a listed cell. signoff reads
+each ``.include`` of the deck relative to the deck's folder and writes the
+included schematics into the run deck, nested includes too, while the listed
+core is replaced by its extraction. The gm sweep therefore runs bias as a
+schematic around the extracted core. Two trial decks gave the same gm at tt,
+one that also includes the summing and output stages and one that includes
+``cells/kelrail.spice`` alone. The deck must keep its includes as plain relative ``.include`` lines of
+files in ``cells/``, instantiate the core by its subcircuit name with the ports
+in the order of ``cells/input_core.spice``, and hold no copy of the core's
+subcircuit itself.
