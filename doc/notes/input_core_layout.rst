@@ -63,6 +63,20 @@ ff_cold    7.90
 ff_hot     5.28
 =========  ===========
 
+The same run plants two faults in a copy of the project, and both are caught.
+
+==========================================  ==========================================================
+Fault                                       Result
+==========================================  ==========================================================
+``tests/faults/loop_feed_halved.patch``     one of the two xmplb fingers removed in schematic and
+                                            script alike: gm_flat 37.3% to 55.5% at every corner
+``tests/faults/pair_well_on_source.patch``  P-pair well tied to PCS in the script: LVS finds the
+                                            well net unmatched and VDD short of two bodies
+==========================================  ==========================================================
+
+The whole run takes about 2 minutes on two cores (``-j 2``), 70 to 85 s of it
+for the two faults.
+
 Extraction moves the buffer's UGF by about 1% (5.23 MHz extracted against
 5.29 MHz on the schematic without wire loads, at ff_hot with CM VDD - 0.1 V,
 from ``signoff sim signoff/kelrail.toml ac_loop --corner ff_hot -j 2``, with
