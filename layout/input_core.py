@@ -4,8 +4,8 @@
 Every device is drawn as single-gate fingers in rows. Each row has a tap strip
 under it, its source and drain straps drop on metal1 to met2 tracks in the
 channel below, and its gates rise to met2 tracks in the channel above. The
-tracks run right to one met3 trunk a net, and the trunks end in the labelled
-port pads on top.
+tracks run right to one met3 trunk a net beside each column of well groups, a
+met2 bus on top joins the columns, and the port trunks end in labelled pads.
 """
 
 import argparse
@@ -181,7 +181,7 @@ def line(groups):
     return [unit for group in groups for unit in units(group)]
 
 
-# Floorplan, bottom row first within each well group
+# Floorplan: columns from the left, well groups from the bottom, rows from the bottom
 def floorplan():
     pair_n = centroid(["ninp", "ninn"], 2)
     pair_p = centroid(["pinp", "pinn"], 2)
@@ -191,7 +191,7 @@ def floorplan():
     ncopy = centroid(["nipd", "nips"], 1)[0]
     cascode = centroid(["nswci", "nswco"], 1)[0]
     mirror = centroid(["nswi", "nswo"], 1)[0]
-    return [
+    return [[
         ("VSS", "n", [
             pair_n[0],
             pair_n[1],
@@ -201,11 +201,12 @@ def floorplan():
             line(["nbias", "nwm", "nex", "nclamp"]) + [None] + line(["nla", "ncsb", "nzd", "nwd"]),
         ]),
         (PAIR_WELL, "p", [pair_p[0], pair_p[1]]),
+    ], [
         ("VDD", "p", [
             switch + [None] + line(["pq", "pqz", "pqw"]),
             *loop_p,
         ]),
-    ]
+    ]]
 
 
 # Drawing
@@ -402,44 +403,68 @@ def draw_group(canvas, ring_net, kind, rows, y0, x0, tracks):
 def build(name="input_core"):
     canvas = Canvas(name)
     x0 = 0.0
-    y = 0.0
-    tracks = []
-    stubs = []
-    x_right = 0.0
-    for ring_net, kind, rows in floorplan():
-        top, right, group_stubs = draw_group(canvas, ring_net, kind, rows, y, x0, tracks)
-        stubs += group_stubs
-        x_right = max(x_right, right)
-        y = top + GROUP_GAP
+    top = 0.0
+    trunks = {}
+    for column in floorplan():
+        tracks = []
+        stubs = []
+        x_right = x0
+        y = 0.0
+        for ring_net, kind, rows in column:
+            y_top, right, group_stubs = draw_group(canvas, ring_net, kind, rows, y, x0, tracks)
+            stubs += group_stubs
+            x_right = max(x_right, right)
+            y = y_top + GROUP_GAP
+        top = max(top, y)
 
-    # one met3 trunk a net, in the order the nets first appear
-    nets = []
-    for net, _ in tracks:
-        if net not in nets:
-            nets.append(net)
+        # the column's own met3 trunks, one a net, right of its groups
+        nets = []
+        for net, _ in tracks:
+            if net not in nets:
+                nets.append(net)
+        x_trunk = {net: x_right + 2.0 + i * TRUNK_PITCH for i, net in enumerate(nets)}
+        for net, track_y in tracks:
+            x_start = min(cx for cx, cy in stubs if abs(cy - track_y) < 1e-6) - 0.2
+            canvas.box(MET2, x_start, track_y - TRACK_WIDTH / 2, x_trunk[net] + 0.2, track_y + TRACK_WIDTH / 2)
+            canvas.square(VIA2, x_trunk[net], track_y, 0.2)
+        for net in nets:
+            ys = [track_y for n, track_y in tracks if n == net]
+            trunks.setdefault(net, []).append((x_trunk[net], min(ys), max(ys)))
+        x0 = x_right + 2.0 + len(nets) * TRUNK_PITCH + GROUP_GAP
+
     for port in PORTS:
-        if port not in nets and port != "VBP":
+        if port not in trunks and port != "VBP":
             raise SystemExit(f"port {port} has no track")
-    x_trunk = {net: x_right + 2.0 + i * TRUNK_PITCH for i, net in enumerate(nets)}
-    y_pads = y + 1.0
 
-    for net, track_y in tracks:
-        x_start = min([cx for cx, cy in stubs if abs(cy - track_y) < 1e-6] + [x_trunk[net]]) - 0.2
-        canvas.box(MET2, x_start, track_y - TRACK_WIDTH / 2, x_trunk[net] + 0.2, track_y + TRACK_WIDTH / 2)
-        canvas.square(VIA2, x_trunk[net], track_y, 0.2)
+    # a met2 bus over the columns joins the trunks of a net
+    y_bus = top
+    bus = {}
+    for net, pieces in trunks.items():
+        if len(pieces) > 1:
+            bus[net] = y_bus
+            xs = [x for x, _, _ in pieces]
+            canvas.box(MET2, min(xs) - 0.2, y_bus - TRACK_WIDTH / 2, max(xs) + 0.2, y_bus + TRACK_WIDTH / 2)
+            for x in xs:
+                canvas.square(VIA2, x, y_bus, 0.2)
+            y_bus += TRACK_PITCH
+    y_pads = y_bus + 1.0
 
-    for net in nets:
-        ys = [track_y for n, track_y in tracks if n == net]
-        top = y_pads if net in PORTS else max(ys + [min(ys) + 0.4])
-        canvas.box(MET3, x_trunk[net] - TRUNK_WIDTH / 2, min(ys) - 0.2, x_trunk[net] + TRUNK_WIDTH / 2, top + 0.2)
+    for net, pieces in trunks.items():
+        for index, (x, low, high) in enumerate(pieces):
+            if net in PORTS and index == len(pieces) - 1:
+                high = y_pads
+            elif net in bus:
+                high = bus[net]
+            high = max(high, low + 0.4)
+            canvas.box(MET3, x - TRUNK_WIDTH / 2, low - 0.2, x + TRUNK_WIDTH / 2, high + 0.2)
 
-    # port pads on top; VBP only passes through this block, so its pad stands alone
+    # port pads on the last trunk of each net; VBP only passes through this block, so its pad stands alone
     for port in PORTS:
-        if port in x_trunk:
-            x = x_trunk[port]
+        if port in trunks:
+            x = trunks[port][-1][0]
             canvas.square(VIA2, x, y_pads, 0.2)
         else:
-            x = x_right + 2.0 + len(nets) * TRUNK_PITCH
+            x = x0
         canvas.square(MET2, x, y_pads, 0.4)
         canvas.square(VIA1, x, y_pads, 0.15)
         canvas.square(MET1, x, y_pads, 0.4)

@@ -15,8 +15,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--width", type=int, default=520)
-    parser.add_argument("--height", type=int, default=1300)
+    parser.add_argument("--width", type=int, default=700)
+    parser.add_argument("--height", type=int, default=620)
     args = parser.parse_args()
 
     view = lay.LayoutView()

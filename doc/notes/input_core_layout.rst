@@ -10,23 +10,24 @@ picture in ``doc/input_core_layout.png`` comes from ``make layout-plot``.
 Floorplan
 ---------
 
-Every device is drawn as single-gate fingers in rows, and the cell is three
-well groups stacked from the bottom up. The block is 103.8 um wide and
-289.1 um tall (30,000 um²).
+Every device is drawn as single-gate fingers in rows, and the rows are grouped
+by well. The cell holds two columns of well groups and is 186.2 um wide and
+163.2 um tall (30,400 um²).
 
-================  =====================================================================
-Group             Rows, bottom first
-================  =====================================================================
-N (p-tap ring)    N pair in two rows (ABAB over BABA); N tail with its diode beside the
-                  P-current copy; switch-mirror cascodes beside the mirror; the loop's
-                  B, C and D with the VNL sinks; the clamp and the small 1/8 devices
-P pair (n-well)   two rows of 16 fingers of 15/0.5 (ABAB over BABA), well tied to VDD
-                  through its own ring
-Tails (n-well)    the switch and its replica in one row (replica at the centre), the
-                  LQ copies beside them; then the 44 pfet_01v8 20/4 units of the P
-                  tail, its replica, the unit line, the mirror bias, the VNL line and
-                  the loop feeds in a 4 by 11 array
-================  =====================================================================
+==================  ===================================================================
+Group               Rows, bottom first
+==================  ===================================================================
+N (left, p-tap      N pair in two rows (ABAB over BABA); N tail with its diode beside
+ring)               the P-current copy; switch-mirror cascodes beside the mirror; the
+                    loop's B, C and D with the VNL sinks; the clamp and the small 1/8
+                    devices
+P pair (left, top,  two rows of 16 fingers of 15/0.5 (ABAB over BABA), well tied to
+n-well)             VDD through its own ring
+Tails (right,       the switch and its replica in one row (replica at the centre), the
+n-well)             LQ copies beside them; then the 44 pfet_01v8 20/4 units of the P
+                    tail, its replica, the unit line, the mirror bias, the VNL line and
+                    the loop feeds in a 4 by 11 array
+==================  ===================================================================
 
 Each matched set is placed point-symmetric about its own centre, so every device
 of the set has the same centroid. A set with an odd count puts one finger at the
@@ -38,8 +39,9 @@ point of diffusion is within 15 um of a tap.
 
 Each row has a tap strip under it that joins the ring of its group. Sources and
 drains drop on metal1 to met2 tracks in the channel below the row, and gates rise
-to met2 tracks in the channel above. Every net has one met3 trunk at the right
-edge, and the port trunks end in the labelled metal1 pads on top. VBP passes
+to met2 tracks in the channel above. Every net has one met3 trunk right of each
+column it appears in, a met2 bus over the columns joins the trunks of a net,
+and the port trunks end in the labelled metal1 pads on top. VBP passes
 through the block unused, so its pad stands alone.
 
 The device table at the top of the script holds the size, count and fingers of
@@ -51,7 +53,7 @@ Results
 
 ``signoff run signoff/input_core.toml`` ends SIGNOFF PASS: no DRC error in
 Magic or KLayout, a unique LVS match (50 devices and 27 nets after merging),
-277 extracted capacitors, and gm_flat met at every corner.
+265 extracted capacitors, and gm_flat met at every corner.
 
 =========  ===========
 Corner     gm_flat (%)
@@ -77,7 +79,7 @@ Fault                                       Result
 The whole run takes about 2 minutes on two cores (``-j 2``), 70 to 85 s of it
 for the two faults.
 
-Extraction moves the buffer's UGF by about 1% (5.23 MHz extracted against
+Extraction moves the buffer's UGF by under 1% (5.25 MHz extracted against
 5.29 MHz on the schematic without wire loads, at ff_hot with CM VDD - 0.1 V,
 from ``signoff sim signoff/kelrail.toml ac_loop --corner ff_hot -j 2``, with
 and without ``--schematic``).
