@@ -100,7 +100,18 @@ included schematics into the run deck, nested includes too, while the listed
 core is replaced by its extraction. The gm sweep therefore runs bias as a
 schematic around the extracted core. Two trial decks gave the same gm at tt,
 one that also includes the summing and output stages and one that includes
-``cells/kelrail.spice`` alone. The deck must keep its includes as plain relative ``.include`` lines of
-files in ``cells/``, instantiate the core by its subcircuit name with the ports
-in the order of ``cells/input_core.spice``, and hold no copy of the core's
-subcircuit itself.
+``cells/kelrail.spice`` alone. The deck must keep its includes as plain
+relative ``.include`` lines of files in ``cells/``, instantiate the core by its
+subcircuit name with the ports in the order of ``cells/input_core.spice``, and
+hold no copy of the core's subcircuit itself.
+
+Device names after extraction
+-----------------------------
+
+The extracted core names its devices X0, X1 and so on, one a finger, and its
+inner nets in lower case. A bench that picks core devices by their schematic
+instance names finds none of them once the buffer simulates the drawn core.
+The operating-point report is such a bench: ``signoff sim signoff/kelrail.toml
+op --corner tt -j 2`` stops with "no device has ptail in its instance name".
+It needs ``--schematic``, or a report that finds the core's devices by their
+nets.
