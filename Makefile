@@ -1,6 +1,8 @@
 # kelrail build and checks
 
 PYTHON ?= python3
+# KLayout's Python, for the layout picture
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables layout layout-plot results test unit signoff plots clean
