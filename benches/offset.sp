@@ -1,45 +1,58 @@
-* kelrail input offset with the output servoed to mid-supply
+* kelrail offset OUT - INP in unity gain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/kelrail.spice
 
 .param vdd=1.8 cmside=0 cmgap=0.1
 .param cm={cmside<0?cmgap:(cmside>0?vdd-cmgap:vdd/2)}
+* OUT cannot cross a rail, so at CM 0 and CM VDD a 0.1 V source in the feedback
+* path holds OUT 0.1 V inside the rail while both inputs sit on it
+.param shift={cmside==0||cmgap>1e-6?0:(cmside<0?0.1:0-0.1)}
+.csparam level={cm}
+.csparam fbshift={shift}
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vbs vbs 0 {vdd}
 ib vbs ibias 5u
 
-* input and load
+* input and load, INN = OUT - shift
 vin src 0 {cm}
 rin src inp 1k
 xdut inp inn out ibias vdd 0 kelrail
 cl out 0 2p
+vfb out inn {shift}
 
-* DC servo: an ideal bench amplifier, limited to 1 V about the input, drives INN
-* until OUT sits at VDD/2. Without the limit, some samples near the top rail fail
-* to find an operating point. A gain of 100 leaves OUT within vos/100 of
-* mid-supply; a higher gain stalls the operating point of a 90 dB buffer.
-vmid mid 0 {vdd/2}
-bservo inn 0 v={cm}+tanh(1e2*(v(out)-v(mid)))
+* Newton's starting point at the ports
+.nodeset v(inp)={cm} v(out)={cm} v(inn)={cm-shift}
 
 .control
 set num_threads=1
-set broken = 0
-op
-let held = abs(v(out)-v(mid))
-if held gt 1m
-  echo "offset: the servo left OUT $&held V away from mid-supply"
-  set broken = 1
-end
-if v(inn) lt -0.1 or v(inn) gt v(vdd)+0.1
-  echo "offset: the servo drove INN outside the supplies"
-  set broken = 1
-end
 
-let vos = (v(inp)-v(inn))*1e3
-if $broken eq 0
-  echo "vos_mv = $&vos"
+* Newton, then dynamic gmin stepping, which ends with a full Newton solve at
+* the normal gmin. Source stepping and the transient fallback are off, because
+* the fallback can stop short of the DC point and leave OUT millivolts from it.
+optran 1 1 0 0 0 0
+op
+set found = "$&out"
+strcmp missing "$found" ""
+if $missing eq 0
+  echo "offset: refused, no operating point at CM $&level V without source stepping or the transient fallback"
+  quit
+end
+let vos = (v(out)-v(inp)-fbshift)*1e3
+let fb = v(out)-v(inn)
+set vosmv = $&vos
+echo "offset: CM $&level V, OUT $&v(out) V, INN $&v(inn) V, feedback source $&fb V"
+
+* a true, stable DC point stays put when a transient starts from it; the first
+* steps can kick OUT by tens of microvolts and back, so the end is compared
+tran 2n 2u 0 5n
+let drift = abs(v(out)[length(v(out))-1]-v(out)[0])
+echo "offset: OUT moves $&drift V in 2 us from the operating point"
+if drift gt 20u
+  echo "offset: refused, the operating point is not a stable DC point"
+else
+  echo "vos_mv = $vosmv"
 end
 .endc
 .end

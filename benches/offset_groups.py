@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input-referred offset weight of each device group, from a 1 mV step in series with one gate."""
+"""Offset weight of each device group: the change of OUT - INP for a 1 mV step in series with one gate."""
 
 import argparse
 import re
