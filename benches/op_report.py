@@ -6,13 +6,14 @@ import math
 import os
 import re
 import sys
+import tomllib
 from collections import Counter
 from pathlib import Path
 
-GROUPS = ("ptail", "prep", "psw", "ntail")
 PARAMETERS = ("id", "vds", "vdsat")
 SIDES = (("low", "op_low.txt", "CM 0.1 V"), ("high", "op_high.txt", "CM VDD - 0.1 V"))
 SAVED_NAME = re.compile(r"^\s*@(m\.\S+?)\[id\]")
+DEFAULT_EXEMPT = Path(__file__).resolve().parent / "op_exempt.toml"
 
 
 class ReportError(Exception):
@@ -65,7 +66,7 @@ def read_names(text):
 def instance_path(name):
     """m.xdut.xcore.xmptail1.msky130_fd_pr__pfet_01v8_lvt becomes xdut.xcore.xmptail1."""
     inner = name[2:] if name.lower().startswith("m.") else name
-    return inner.rpartition(".")[0] or inner
+    return (inner.rpartition(".")[0] or inner).lower()
 
 
 def resolve(columns, names):
@@ -75,9 +76,10 @@ def resolve(columns, names):
     for column in columns:
         model_path, colon, _ = column["model"].partition(":")
         if colon:
-            candidates = (model_path,)
+            candidates = (model_path.lower(),)
         else:
-            candidates = tuple(sorted({instance_path(name) for name in names if instance_path(name).startswith(column["model"])}))
+            cut = column["model"].lower()
+            candidates = tuple(sorted({instance_path(name) for name in names if instance_path(name).startswith(cut)}))
             if not candidates:
                 raise ReportError(f"device {column['device']} matches no whole name in the names file")
         devices.append((candidates, {key: column[key] for key in PARAMETERS}))
@@ -88,54 +90,109 @@ def resolve(columns, names):
 
 
 def own_name(path):
-    return path.rpartition(".")[2].lower()
+    return path.rpartition(".")[2]
 
 
-def roles(candidates, triode):
-    """Groups and triode exemption, which must not depend on which of the candidates a column is."""
-    found = {(tuple(group in own_name(path) for group in GROUPS), any(word in own_name(path) for word in triode))
-             for path in candidates}
+# exemptions
+
+def load_exempt(path):
+    """The exemption table: devices meant for triode, the N-tail clamp, the output devices beside each rail,
+    and the branch currents to print. Every device is named by its whole instance path."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"exemption table {path}: {error}") from None
+    unknown = set(table) - {"triode", "clamp", "rail", "currents"}
+    if unknown:
+        raise ReportError(f"exemption table {path}: unknown sections {', '.join(sorted(unknown))}")
+    try:
+        triode = {name.lower(): str(reason) for name, reason in table.get("triode", {}).items()}
+        clamp = table["clamp"]
+        clamp = {"devices": [name.lower() for name in clamp["devices"]], "shunt": clamp["shunt"].lower(),
+                 "idle_below": float(clamp["idle_below_ua"]) * 1e-6}
+        rail = {side: [name.lower() for name in table["rail"][side]] for side in ("low", "high")}
+        currents = {group: re.compile(pattern, re.IGNORECASE) for group, pattern in table["currents"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError, re.error) as error:
+        raise ReportError(f"exemption table {path}: {error!r}") from None
+    if not currents:
+        raise ReportError(f"exemption table {path} names no branch current")
+    return {"triode": triode, "clamp": clamp, "rail": rail, "currents": currents}
+
+
+def check_names(devices, exempt):
+    """Every name in the table must be a device of the circuit, so that a renamed device is noticed."""
+    known = {path for candidates, _ in devices for path in candidates}
+    named = set(exempt["triode"]) | set(exempt["clamp"]["devices"]) | {exempt["clamp"]["shunt"]}
+    named |= set(exempt["rail"]["low"]) | set(exempt["rail"]["high"])
+    if stale := sorted(named - known):
+        raise ReportError(f"the exemption table names {', '.join(stale)}, which the operating point does not hold")
+
+
+def shunt_current(devices, exempt):
+    found = [abs(values["id"]) for candidates, values in devices if candidates == (exempt["clamp"]["shunt"],)]
     if len(found) != 1:
-        raise ReportError(f"{', '.join(candidates)} cannot be told apart in the table and differ in group")
-    return found.pop()
+        raise ReportError(f"the clamp shunt {exempt['clamp']['shunt']} is not one whole column of the table")
+    return found[0]
 
 
-def summarise(devices, triode, off_below=0.0):
-    """Rows of the device table, the least margin of the devices that must saturate, and the group currents."""
+def reason_for(path, side, exempt, clamp_idle):
+    if path in exempt["triode"]:
+        return "triode"
+    if path in exempt["clamp"]["devices"] and clamp_idle:
+        return "clamp idle"
+    if path in exempt["rail"][side]:
+        return "beside the rail"
+    return ""
+
+
+def summarise(devices, exempt, side, off_below=0.0):
+    """Rows of the device table, the least margin of the devices that must saturate, and the branch currents."""
+    check_names(devices, exempt)
+    clamp_idle = shunt_current(devices, exempt) < exempt["clamp"]["idle_below"]
     rows = []
     for candidates, values in sorted(devices, key=lambda device: device[0]):
-        member, exempt = roles(candidates, triode)
-        exempt = exempt or abs(values["id"]) < off_below
+        reasons = {reason_for(path, side, exempt, clamp_idle) for path in candidates}
+        groups = {tuple(bool(pattern.fullmatch(own_name(path))) for pattern in exempt["currents"].values())
+                  for path in candidates}
+        if len(reasons) != 1 or len(groups) != 1:
+            raise ReportError(f"{', '.join(candidates)} cannot be told apart in the table and differ in exemption or group")
+        reason, member = reasons.pop(), groups.pop()
+        if not reason and abs(values["id"]) < off_below:
+            reason = "off"
         label = candidates[0] if len(candidates) == 1 else f"{candidates[0]} (or {len(candidates) - 1} alike)"
         margin = abs(values["vds"]) - abs(values["vdsat"])
-        rows.append((label, values["vds"], values["vdsat"], margin, abs(values["id"]), not exempt, member))
-    saturating = [row[3] for row in rows if row[5]]
+        rows.append((label, values["vds"], values["vdsat"], margin, abs(values["id"]), reason, member))
+    saturating = [(row[3], row[0]) for row in rows if not row[5]]
     if not saturating:
         raise ReportError("every device is exempt from saturation")
     currents = {}
-    for index, group in enumerate(GROUPS):
+    for index, group in enumerate(exempt["currents"]):
         members = [row[4] for row in rows if row[6][index]]
         if not members:
-            raise ReportError(f"no device has {group} in its instance name")
+            raise ReportError(f"no device belongs to the branch current {group}")
         currents[group] = sum(members)
     return rows, min(saturating), currents
 
 
-def report(folder, triode, off_below=0.0):
-    lines, names_file = [], folder / "op_names.txt"
+def report(folder, exempt, off_below=0.0):
+    lines, names_file, least = [], folder / "op_names.txt", []
     names = read_names(names_file.read_text()) if names_file.exists() else []
     for side, file_name, label in SIDES:
         path = folder / file_name
         if not path.exists():
             raise ReportError(f"{path} is missing: run benches/op.sp in that folder first")
-        rows, least, currents = summarise(resolve(read_show(path.read_text(), str(path)), names), triode, off_below)
+        devices = resolve(read_show(path.read_text(), str(path)), names)
+        rows, (margin, device), currents = summarise(devices, exempt, side, off_below)
         lines.append(f"Operating point at {label}")
         lines.append(f"{'device':<40} {'vds mV':>9} {'vdsat mV':>9} {'margin mV':>10} {'id uA':>10}")
-        for device, vds, vdsat, margin, current, saturates, _ in rows:
-            note = "" if saturates else ("  off" if current < off_below else "  may be in triode")
-            lines.append(f"{device:<40} {vds * 1e3:9.1f} {vdsat * 1e3:9.1f} {margin * 1e3:10.1f} {current * 1e6:10.3f}{note}")
-        lines.append(f"sat_margin_{side}_mv = {least * 1e3:.4g}")
-        lines += [f"{group}_{side}_ua = {currents[group] * 1e6:.5g}" for group in GROUPS]
+        for name, vds, vdsat, row_margin, current, reason, _ in rows:
+            note = f"  {reason}" if reason else ""
+            lines.append(f"{name:<40} {vds * 1e3:9.1f} {vdsat * 1e3:9.1f} {row_margin * 1e3:10.1f} {current * 1e6:10.3f}{note}")
+        lines.append(f"least margin at {label}: {margin * 1e3:.4g} mV, {device}")
+        lines.append(f"sat_margin_{side}_mv = {margin * 1e3:.4g}")
+        lines += [f"{group}_{side}_ua = {currents[group] * 1e6:.5g}" for group in currents]
+        least.append(margin)
+    lines.append(f"sat_margin_mv = {min(least) * 1e3:.4g}")
     return lines
 
 
@@ -143,14 +200,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder of op.sp (default: $SIGNOFF_DIR, else here)")
-    parser.add_argument("--triode", action="append", default=None, metavar="WORD",
-                        help="instance names holding WORD need not saturate (default: psw)")
+    parser.add_argument("--exempt", default=str(DEFAULT_EXEMPT), metavar="TOML",
+                        help="exemption table (default: op_exempt.toml beside this script)")
     parser.add_argument("--off-below", type=float, default=0.0, metavar="UA",
                         help="devices carrying less than this many uA are off and need not saturate")
     arguments = parser.parse_args(argv)
     try:
-        lines = report(Path(arguments.folder), [word.lower() for word in arguments.triode or ["psw"]],
-                       arguments.off_below * 1e-6)
+        lines = report(Path(arguments.folder), load_exempt(arguments.exempt), arguments.off_below * 1e-6)
     except (ReportError, OSError) as error:
         print(f"op_report: {error}", file=sys.stderr)
         return 1
