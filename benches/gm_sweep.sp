@@ -1,73 +1,120 @@
-kelrail input core gm sweep
+* kelrail input gm against common mode, core loaded by the summing stage
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/input_core.spice
+.include ../cells/summing.spice
+.include ../cells/output_stage.spice
 
-.param vdd=1.8
+.param vdd=1.8 cm={vdd/2}
+.csparam supply={vdd}
 
-* supply and bias
-vvdd vdd 0 {vdd}
-ibias vdd ibias 5u
+* supplies and bias
+vdd vdd 0 {vdd}
+vbs vbs 0 {vdd}
+ib vbs ibias 5u
+
+* the buffer from its blocks, with the four folding currents read through 0 V
+* sources: NDP and NDN into the core, PDP and PDN out of it
 xbias ibias vdd 0 vbp vcp vcn vbn vref vabp vabn bias
-cvbp vbp 0 50f
-cvcp vcp 0 50f
-cvcn vcn 0 50f
-cvabp vabp 0 50f
-cvabn vabn 0 50f
+xcore inp inn vdd 0 vbp vbn vref cndp cndn cpdp cpdn input_core
+vndp ndp cndp 0
+vndn ndn cndn 0
+vpdp cpdp pdp 0
+vpdn cpdn pdn 0
+xsum vdd 0 ndp ndn pdp pdn vbp vcp vcn vabp vabn gp gn summing
+xout vdd 0 gp gn ndn pdn out output_stage
+cl out 0 2p
 
-* input drive, CM from vcm and the differential part from vdif
-vcm cm 0 0
-vdif dif 0 0.5m
-einp sp cm dif 0 0.5
-einn sn cm dif 0 -0.5
-rinp sp inp 1k
-rinn sn inn 1k
-
-xcore inp inn vdd 0 vbp vbn vref ndp ndn pdp pdn input_core
-
-* folding nodes held where the summing stage holds them
-vndp ndp 0 {vdd-0.25}
-vndn ndn 0 {vdd-0.25}
-vpdp pdp 0 0.25
-vpdn pdn 0 0.25
+* input at CM with +0.5 at AC, INN tied to OUT at DC and driven with -0.5 at AC
+vin src 0 dc {cm} ac 0.5
+rin src inp 1k
+lfb out inn 1e12
+cin inn inj 1
+vinj inj 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-op
-let top = v(vdd)
-set cmtop = $&top
+set broken = 0
 
-* two DC sweeps at +-0.5 mV; their difference is the low-frequency gm at every CM
-alter vdif dc=0.5m
-dc vcm 0 $cmtop 0.02
-alter vdif dc=-0.5m
-dc vcm 0 $cmtop 0.02
+* common modes 20 mV apart from 0 V to VDD
+let count = floor(supply/0.02+0.5)+1
+set count = $&count
+let cmv = vector($count)
+let gmv = vector($count)
+let ntv = vector($count)
+let ptv = vector($count)
 
-* current out of NDN and NDP into the core, and out of the core into PDP and PDN
-let out_hi = dc1.i(vndp) - dc1.i(vndn) + dc1.i(vpdp) - dc1.i(vpdn)
-let out_lo = dc2.i(vndp) - dc2.i(vndn) + dc2.i(vpdp) - dc2.i(vpdn)
-let gm = (out_hi - out_lo) / 1m
+* as in the offset deck, no source stepping or transient fallback
+optran 1 1 0 0 0 0
+
+set index = 0
+repeat $count
+  let cmnow = 0.02*$index
+  if cmnow gt supply
+    let cmnow = supply
+  end
+  set cmnow = $&cmnow
+  alter vin dc = $cmnow
+
+  op
+  set found = "$&out"
+  strcmp missing "$found" ""
+  if $missing eq 0
+    echo "gm_sweep: refused, no operating point at CM $cmnow V without source stepping or the transient fallback"
+    quit
+  end
+  let follow = abs(v(out)-v(inp))
+  if follow gt 50m
+    echo "gm_sweep: OUT sits $&follow V away from INP at CM $cmnow V"
+    set broken = 1
+  end
+  let ntail = i(vndp)+i(vndn)
+  let ptail = i(vpdp)+i(vpdn)
+  set ntail = $&ntail
+  set ptail = $&ptail
+
+  ac lin 1 1 1
+  let differential = i(vndn)-i(vndp)+i(vpdp)-i(vpdn)
+  let gmnow = real(differential/(v(inp)-v(inn)))
+  set gmnow = $&gmnow
+
+  setplot const
+  let cmv[$index] = $cmnow
+  let gmv[$index] = $gmnow
+  let ntv[$index] = $ntail
+  let ptv[$index] = $ptail
+  destroy all
+  let index = $index+1
+  set index = $&index
+end
 
 * figures
-let gm_mean = mean(gm)
-let gm_dev_pct = 100 * vecmax(abs(gm / gm_mean - 1))
-let gm_mean_us = 1e6 * gm_mean
-let gm_min_us = 1e6 * vecmin(gm)
-let gm_max_us = 1e6 * vecmax(gm)
-let ntail = -(dc1.i(vndp) + dc1.i(vndn))
-let ptail = dc1.i(vpdp) + dc1.i(vpdn)
-let in_tail_ua_cm0p1 = 1e6 * ntail[5]
-echo "gm_dev_pct = $&gm_dev_pct"
-echo "gm_mean_us = $&gm_mean_us"
-echo "gm_min_us = $&gm_min_us"
-echo "gm_max_us = $&gm_max_us"
-echo "in_tail_ua_cm0p1 = $&in_tail_ua_cm0p1"
+let gm_mean = mean(gmv)
+let gm_dev_pct = 100*vecmax(abs(gmv/gm_mean-1))
+let gm_mean_us = 1e6*gm_mean
+let gm_min_us = 1e6*vecmin(gmv)
+let gm_max_us = 1e6*vecmax(gmv)
+let in_tail_ua_cm0p1 = 1e6*ntv[5]
+if gm_min_us le 0
+  echo "gm_sweep: gm is not positive at every CM"
+  set broken = 1
+end
+if $broken eq 0
+  echo "gm_dev_pct = $&gm_dev_pct"
+  echo "gm_mean_us = $&gm_mean_us"
+  echo "gm_min_us = $&gm_min_us"
+  echo "gm_max_us = $&gm_max_us"
+  echo "in_tail_ua_cm0p1 = $&in_tail_ua_cm0p1"
+end
 
 * curve for the plot: CM, gm, N-pair and P-pair currents
-let gm_us = 1e6 * gm
-let ntail_ua = 1e6 * ntail
-let ptail_ua = 1e6 * ptail
+setplot new
+let cm = const.cmv
+let gm_us = 1e6*const.gmv
+let ntail_ua = 1e6*const.ntv
+let ptail_ua = 1e6*const.ptv
 settype notype gm_us ntail_ua ptail_ua
+setscale cm
 wrdata gm_sweep.txt gm_us ntail_ua ptail_ua
 .endc
 .end
