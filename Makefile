@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables results test unit signoff plots clean
+.PHONY: all tables results test unit signoff plots startup-long gm-mismatch crossings clean
 
 all: tables results
 
@@ -25,6 +25,36 @@ signoff:
 plots:
 	signoff sim signoff/kelrail.toml gm_sweep --corner tt
 	$(PYTHON) benches/plot_gm_sweep.py build/signoff/kelrail.sim.gm_sweep/spec/gm_sweep/tt/gm_sweep.txt -o doc/gm_sweep_tt.png
+
+# Runs outside CI, recorded under doc/ whatever their outcome
+
+RECORDS := build/records
+OUTSIDE := benches/outside_ci.toml
+STARTUP_LONG := signoff sim signoff/kelrail.toml startup --corner ss_cold --at cmside=-1 --at cmgap=0.4 --at runend=5m --at maxstep=200n -j 1 --out $(RECORDS)/startup_long
+GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 2 --out $(RECORDS)/gm_mismatch
+CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_high_passives,ss_cold_low_passives
+CROSSING_BENCHES := op ac_open ac_loop gm_sweep
+crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(RECORDS)/crossings_$(1)
+
+startup-long:
+	mkdir -p $(RECORDS)
+	$(STARTUP_LONG) > $(RECORDS)/startup_long.txt 2>&1; echo "exit status $$?" >> $(RECORDS)/startup_long.txt
+	$(PYTHON) scripts/record_runs.py --title "Long start-up at ss_cold" --target startup-long \
+		--run "$(STARTUP_LONG)" $(RECORDS)/startup_long.txt --lines "startup" -o doc/startup_long.rst
+
+gm-mismatch:
+	mkdir -p $(RECORDS)
+	$(GM_MISMATCH) > $(RECORDS)/gm_mismatch.txt 2>&1; echo "exit status $$?" >> $(RECORDS)/gm_mismatch.txt
+	$(PYTHON) scripts/record_runs.py --title "gm flatness over 30 seeds at tt" --target gm-mismatch \
+		--run "$(GM_MISMATCH)" $(RECORDS)/gm_mismatch.txt --figure gm_dev_pct -o doc/gm_mismatch.rst
+
+crossings:
+	mkdir -p $(RECORDS)
+	$(foreach bench,$(CROSSING_BENCHES),$(call crossing,$(bench)) > $(RECORDS)/crossings_$(bench).txt 2>&1; \
+		echo "exit status $$?" >> $(RECORDS)/crossings_$(bench).txt;)
+	$(PYTHON) scripts/record_runs.py --title "Crossings of the specification's ranges" --target crossings \
+		$(foreach bench,$(CROSSING_BENCHES),--run "$(call crossing,$(bench))" $(RECORDS)/crossings_$(bench).txt) \
+		--lines "least margin" --lines "ac_loop:" --lines "ac_open:" --lines "gm_sweep:" -o doc/crossings.rst
 
 clean:
 	rm -rf build

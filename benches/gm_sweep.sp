@@ -7,6 +7,11 @@
 
 .param vdd=1.8 cm={vdd/2}
 .csparam supply={vdd}
+* gm is read at 1 MHz, on the plateau between the first stage's dominant pole and
+* the UGF; lower down, and up to 0.5 MHz within 20 mV of a rail, the core's output
+* conductance times the folding nodes' swing takes up to 45% off the reading
+.param fgm=1meg
+.csparam frequency={fgm}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -25,7 +30,8 @@ xsum vdd 0 ndp ndn pdp pdn vbp vcp vcn vabp vabn gp gn summing
 xout vdd 0 gp gn ndn pdn out output_stage
 cl out 0 2p
 
-* input at CM with +0.5 at AC, INN tied to OUT at DC and driven with -0.5 at AC
+* input at CM with +0.5 at AC, INN tied to OUT at DC and driven with -0.5 at AC;
+* the loop stays closed at DC and open at AC
 vin src 0 dc {cm} ac 0.5
 rin src inp 1k
 lfb out inn 1e12
@@ -35,6 +41,8 @@ vinj inj 0 dc 0 ac 0.5 180
 .control
 set num_threads=1
 set broken = 0
+
+set frequency = $&frequency
 
 * common modes 20 mV apart from 0 V to VDD
 let count = floor(supply/0.02+0.5)+1
@@ -73,7 +81,7 @@ repeat $count
   set ntail = $&ntail
   set ptail = $&ptail
 
-  ac lin 1 1 1
+  ac lin 1 $frequency $frequency
   let differential = i(vndn)-i(vndp)+i(vpdp)-i(vpdn)
   let gmnow = real(differential/(v(inp)-v(inn)))
   set gmnow = $&gmnow

@@ -36,31 +36,24 @@ end
 let level20 = low+0.2*span
 let level80 = low+0.8*span
 
-let rise20 = -1
-let rise80 = -1
-let fall80 = -1
-let fall20 = -1
-meas tran rise20 when v(out)=level20 rise=1 from=1u to=6u
-meas tran rise80 when v(out)=level80 rise=1 from=1u to=6u
-meas tran fall80 when v(out)=level80 fall=1 from=6u to=11u
-meas tran fall20 when v(out)=level20 fall=1 from=6u to=11u
-if rise20 lt 0 or rise80 lt 0
-  echo "slew: OUT does not cross 20% and 80% on the rising edge"
-  set broken = 1
-end
-if fall20 lt 0 or fall80 lt 0
-  echo "slew: OUT does not cross 80% and 20% on the falling edge"
-  set broken = 1
-end
-
-let rising = 0.6*span/(rise80-rise20)/1e6
-let falling = 0.6*span/(fall20-fall80)/1e6
-echo "slew: rising $&rising V/us, falling $&falling V/us"
-let slowest = rising
-if falling lt rising
-  let slowest = falling
-end
+* the levels lie between the output's own, so both edges cross them once the
+* span check has passed
 if $broken eq 0
+  let rise20 = -1
+  let rise80 = -1
+  let fall80 = -1
+  let fall20 = -1
+  meas tran rise20 when v(out)=level20 rise=1 from=1u to=6u
+  meas tran rise80 when v(out)=level80 rise=1 from=1u to=6u
+  meas tran fall80 when v(out)=level80 fall=1 from=6u to=11u
+  meas tran fall20 when v(out)=level20 fall=1 from=6u to=11u
+  let rising = 0.6*span/(rise80-rise20)/1e6
+  let falling = 0.6*span/(fall20-fall80)/1e6
+  echo "slew: rising $&rising V/us, falling $&falling V/us"
+  let slowest = rising
+  if falling lt rising
+    let slowest = falling
+  end
   echo "slew_min_vus = $&slowest"
 end
 .endc

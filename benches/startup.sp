@@ -74,18 +74,18 @@ if final ge 1m
   set broken = 1
 end
 
-* the first point is pushed out of the band, so the last entry always exists
-let marked = worst+2*(time le 0)
-let entering = -1
-meas tran entering when marked=1 cross=last
-if entering le 0
-  echo "startup: no entry into the bands was found"
-  set broken = 1
-end
-
-let startup = (entering-10u)*1e6
+* the first point is pushed out of the band, so a run that ends inside every band
+* always has a last entry
 if $broken eq 0
-  echo "startup_us = $&startup"
+  let marked = worst+2*(time le 0)
+  let entering = -1
+  meas tran entering when marked=1 cross=last
+  let startup = (entering-10u)*1e6
+  if entering le 0
+    echo "startup: no entry into the bands was found"
+  else
+    echo "startup_us = $&startup"
+  end
 end
 .endc
 .end

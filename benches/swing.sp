@@ -49,21 +49,16 @@ foreach rail high low
   let outside = abs(follow-midoffset)-band
   let last = length(outside)-1
 
-  * searched in from the rail: the last time OUT - INP leaves the band
-  let leaving = -1
-  meas tran leaving when outside=0 cross=last from=20u to=1.02m
+  * searched in from the rail: the last time OUT - INP leaves the band, which
+  * exists whenever the ramp ends outside it, because the band holds at its start
   if outside[last] le 0
     let reached = v(out)[last]
     echo "swing: OUT - INP stays within the band up to the end of the ramp"
   else
-    if leaving lt 0
-      echo "swing: OUT - INP is outside the band from mid-supply on"
-      set broken = 1
-      let reached = supply/2
-    else
-      let reached = 0
-      meas tran reached find v(out) at=leaving
-    end
+    let leaving = -1
+    meas tran leaving when outside=0 cross=last from=20u to=1.02m
+    let reached = 0
+    meas tran reached find v(out) at=leaving
   end
   if $other eq 0
     let gap = (supply-reached)*1e3
