@@ -39,8 +39,9 @@ def main():
         with values.open() as handle:
             for row in csv.DictReader(handle):
                 worst.setdefault(row["row"], []).append(row)
-        limits = {spec["name"]: spec for spec in tomllib.loads(
-            (ROOT / config["include"]).read_text()).get("spec", [])}
+        # the locked rows come from the included limits, our own rows from the configuration itself
+        rows_of = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+        limits = {spec["name"]: spec for spec in rows_of}
         for row_name, rows in worst.items():
             spec = limits.get(row_name, {})
             pick = pick_worst(rows, spec)

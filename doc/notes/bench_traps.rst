@@ -1,7 +1,9 @@
 Testbench traps
 ===============
 
-Five bench problems cost runs before the decks gave trustworthy figures.
+The bench problems below cost runs before the decks gave trustworthy figures.
+The servo traps now concern the CMRR deck alone, because the offset deck reads
+OUT - INP of the unity-gain buffer without a servo.
 
 The offset servo first drove INN with an unlimited gain. Near the top rail 15 of
 60 seeds found no operating point and one run hung. The servo output is now
@@ -25,3 +27,61 @@ ended with OUT 34 mV from mid-supply and the CMRR sweep did not finish in
 10 minutes. The servo gain is now 100, which still holds OUT within vos/100 of
 mid-supply, and all offset samples and the CMRR sweep run (`signoff sim
 signoff/kelrail.toml offset --corner tt`, and the same for cmrr).
+
+Operating points of the whole buffer
+------------------------------------
+
+Plain Newton finds no operating point of the buffer from a zero start, not
+even at tt without mismatch. With ``.nodeset`` on INP, INN and OUT it succeeds
+at a few points only, and dynamic gmin stepping took over in all but a handful
+of the 300 offset runs at tt and ss_cold, every time with success. That stepping
+ends with a full Newton solve at the normal gmin, so its result satisfies the
+circuit's own equations. The transient fallback does
+not: it stops after a fixed time and once left OUT 5 mV from its DC value. The
+offset, gm and start-up decks therefore run ``optran 1 1 0 0 0 0`` (Newton and
+dynamic gmin stepping only) before ``op``. A failed ``op`` leaves the vectors of
+its plot empty, which the decks detect with ``strcmp`` on ``$&out`` and then
+print why they refuse the figure.
+
+The offset deck also checks that OUT stays put in a 2 us transient started from
+the operating point. The first steps of that transient can kick OUT by tens of
+microvolts and back (46 uV for sample 25 at tt, CM 0.1 V), so the check compares
+the last point with the first rather than taking the largest excursion.
+
+Control-language traps
+----------------------
+
+* A ``meas`` that finds nothing prints a line starting with ``Error``, and the
+  sign-off tool then voids the run with the measure's name as the reason, which
+  hides the deck's own explanation. The swing, slew and start-up decks run a
+  ``meas`` only where it must succeed.
+* ``$settled_$line`` does not build a variable name from two parts. The start-up
+  deck keeps the settled bias lines in an indexed vector of the ``const`` plot.
+* A vector made in one analysis's plot is gone once the next analysis makes a
+  new plot. Values carried across analyses go into ``set`` variables or the
+  ``const`` plot.
+* ``if $rail eq high`` is not a reliable string comparison; ``strcmp`` is.
+* A PWL source with a ``dc`` value uses that value in ``op`` and the PWL's value
+  at time 0 in the transient's own operating point, which lets the start-up deck
+  take the settled bias lines from an ``op`` at full supply.
+
+gm at 1 MHz
+-----------
+
+The gm deck first read the AC folding currents at 1 Hz and gave 34.2% at tt,
+against 4.39% now that it reads them at 1 MHz (both from ``signoff sim
+signoff/kelrail.toml gm_sweep --corner tt``). With the loop open at AC, the
+folding nodes swing with the first stage's voltage gain at low frequency, and
+the core's output conductance times that swing adds to the pair currents. An AC
+sweep from 10 Hz to 10 MHz, run by hand on a copy of that deck, shows the
+reading at CM 0 climbing from 70 uS at 10 Hz to 108 uS at 100 kHz and 130 uS
+above 0.5 MHz, while at CM 0.16 V it is flat from 10 kHz on. The deck reads gm
+at 1 MHz, on the plateau that sets the unity-gain frequency at every CM.
+
+Stand-in
+--------
+
+The behavioural stand-in injects VDD's slope through 15.9 nF into 1 Ohm, which
+is 2.9 mV at the input during the 10 us supply ramp. That alone kept OUT out of
+the 1 mV start-up band until the ramp ended, so the test of a start-up finished
+before the ramp's end lowers the injection capacitor.
