@@ -54,7 +54,8 @@ crossings:
 		echo "exit status $$?" >> $(RECORDS)/crossings_$(bench).txt;)
 	$(PYTHON) scripts/record_runs.py --title "Crossings of the specification's ranges" --target crossings \
 		$(foreach bench,$(CROSSING_BENCHES),--run "$(call crossing,$(bench))" $(RECORDS)/crossings_$(bench).txt) \
-		--lines "least margin" --lines "ac_loop:" --lines "ac_open:" --lines "gm_sweep:" -o doc/crossings.rst
+		--lines "least margin" --lines "ac_loop:" --lines "ac_open:" --lines "gm_sweep:" --corners $(OUTSIDE) \
+		-o doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -5,11 +5,11 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 EXIT = re.compile(r"(?m)^exit status (\d+)\s*$")
 RUNS = re.compile(r"(?m)runs in (\S+)\s*$")
-ROW = re.compile(r"(?m)^row .*$")
 
 
 class RecordError(Exception):
@@ -39,13 +39,14 @@ def read_output(path):
 
 
 def run_logs(text):
-    """{run folder name: run.log text} of every run under the folder that the sim names."""
+    """{run folder name: its run.log and post.log text} of every run under the folder that the sim names."""
     found = RUNS.findall(text)
     if not found:
         return {}
     logs = {}
-    for log in sorted(Path(found[-1]).glob("*/*/run.log")):
-        logs[log.parent.name] = log.read_text(errors="replace")
+    for folder in sorted(path.parent for path in Path(found[-1]).glob("*/*/run.log")):
+        logs[folder.name] = "".join((folder / name).read_text(errors="replace") for name in ("run.log", "post.log")
+                                    if (folder / name).exists())
     return logs
 
 
@@ -64,8 +65,8 @@ def figure_values(logs, name):
 
 def section(command, text, status, prefixes, figure):
     lines = [f"``{command}``", "", f"Exit status {status}.", ""]
-    rows = ROW.findall(text)
-    lines += ["Rows as the sim printed them::", ""] + [f"    {row}" for row in rows or ["(no row line)"]] + [""]
+    printed = [line for line in text.splitlines() if line.strip() and not EXIT.match(line)]
+    lines += ["Output of the sim::", ""] + [f"    {line}" for line in printed or ["(nothing)"]] + [""]
     logs = run_logs(text)
     if prefixes:
         lines += ["Lines of the benches::", ""]
@@ -94,10 +95,29 @@ def section(command, text, status, prefixes, figure):
     return lines
 
 
-def record(title, target, runs, prefixes=(), figure=None):
+def corner_table(config):
+    """The corners that a configuration defines itself, as a table."""
+    try:
+        corners = tomllib.loads(Path(config).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: {error}") from None
+    if not corners:
+        raise RecordError(f"{config} defines no corner")
+    rule = "======================  =======  ======  ===========  ========"
+    lines = [f"Corners of {config}:", "", rule, "Corner                  Process  VDD     Temperature  Passives", rule]
+    for corner in corners:
+        passives = f"{corner.get('res', 'typical')} res, {corner.get('cap', 'typical')} cap"
+        lines.append(f"{corner['name']:<22}  {corner['process']:<7}  {corner['vdd']:<4} V  {corner['temp']:>4} C       "
+                     f"{passives}")
+    return lines + [rule, ""]
+
+
+def record(title, target, runs, prefixes=(), figure=None, corners=None):
     lines = [title, "=" * len(title), "",
              f"Written by ``make {target}`` (scripts/record_runs.py) from the runs below, whatever their outcome. "
              "Each figure comes from the schematic netlists of the four blocks.", ""]
+    if corners:
+        lines += corner_table(corners)
     for command, output in runs:
         text, status = read_output(output)
         lines += section(command, text, status, prefixes, figure)
@@ -113,10 +133,12 @@ def main(argv=None):
     parser.add_argument("--lines", action="append", default=[], metavar="PREFIX",
                         help="quote the run logs' lines that start with this")
     parser.add_argument("--figure", help="mean and sigma of this figure over the runs")
+    parser.add_argument("--corners", metavar="TOML", help="list the corners that this configuration defines")
     parser.add_argument("-o", "--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = record(arguments.title, arguments.target, arguments.run, arguments.lines, arguments.figure)
+        text = record(arguments.title, arguments.target, arguments.run, arguments.lines, arguments.figure,
+                      arguments.corners)
     except RecordError as error:
         print(f"record_runs: {error}", file=sys.stderr)
         return 1

@@ -55,8 +55,9 @@ def write(tmp_path, output, *extra):
 
 
 def test_record_with_a_missing_value(tmp_path):
-    code, text, _ = write(tmp_path, sim_output(tmp_path, [4.0, None, 6.0]), "--figure", "gm_dev_pct",
-                          "--lines", "gm_sweep:")
+    output = sim_output(tmp_path, [4.0, None, 6.0])
+    (tmp_path / "sim" / "spec" / "gm_sweep" / "tt_sample_3" / "post.log").write_text("least margin at CM 0.1 V: 9 mV\n")
+    code, text, _ = write(tmp_path, output, "--figure", "gm_dev_pct", "--lines", "gm_sweep:", "--lines", "least")
     assert code == 0
     assert "``signoff sim x gm_sweep``" in text and "Exit status 0." in text
     assert "row gm_flat_mismatch, met" in text
@@ -64,6 +65,7 @@ def test_record_with_a_missing_value(tmp_path):
     sigma = math.sqrt(2)
     assert f"{5:<8.4g}  {sigma:<9.4g}  {5 - 3 * sigma:<14.4g}  {5 + 3 * sigma:<14.4g}" in text
     assert "tt_sample_2: gm_sweep: OUT sits 0.2 V away" in text
+    assert "tt_sample_3: least margin at CM 0.1 V: 9 mV" in text
 
 
 def test_record_keeps_a_failed_run(tmp_path):
@@ -82,3 +84,18 @@ def test_record_needs_the_exit_status(tmp_path):
     output.write_text(output.read_text().replace("exit status 0\n", ""))
     code, text, error = write(tmp_path, output)
     assert code != 0 and not text and "exit status" in error
+
+
+def test_record_lists_the_corners(tmp_path):
+    config = tmp_path / "corners.toml"
+    config.write_text('[[corner]]\nname = "ff_1v62_hot"\nprocess = "ff"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n')
+    code, text, _ = write(tmp_path, sim_output(tmp_path, [4.0, 5.0]), "--corners", str(config))
+    assert code == 0
+    assert "ff_1v62_hot             ff       1.62 V   125 C       low res, low cap" in text
+
+
+def test_record_needs_corners_in_the_configuration(tmp_path):
+    config = tmp_path / "corners.toml"
+    config.write_text('include = "x.toml"\n')
+    code, text, error = write(tmp_path, sim_output(tmp_path, [4.0, 5.0]), "--corners", str(config))
+    assert code != 0 and not text and "no corner" in error
