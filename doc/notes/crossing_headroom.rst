@@ -1,0 +1,24 @@
+Headroom at the crossings
+=========================
+
+``make crossings`` runs the op, ac_open, ac_loop and gm_sweep benches at the
+crossings of the specification's ranges and writes doc/crossings.rst. The
+cells miss rows at three of the six crossings.
+
+At ff, 1.62 V, 125 C the top cascodes (xmcpl, xmcpr) sit 149 mV to 181 mV
+into triode, the gain falls to 38.6 dB at CM VDD - 0.1 V and the gm sweep
+deviates 24.4% from its mean. This is the failure described in kelrail
+architecture, section Output headroom at 125 C, at its hardest point: the
+output pfet's VSG leaves too little room under VDD for the top folding source
+and its cascode. The same corner at 1.98 V with
+high passives gives 39.8 dB, a 15.8% gm deviation and a UGF of 4.49 MHz at CM
+VDD - 0.1 V.
+
+At ss, 1.98 V, 125 C the N tail (xmntail1) is 62 mV into triode at CM 0.1 V,
+where it carries only 11 nA, and the switch mirror's cascode (xmnswco1) is
+73 mV into triode at CM VDD - 0.1 V. At ff, 1.62 V, -40 C the loop's dead-zone
+sink (xmnzd) is 16 mV into triode at CM 0.1 V.
+
+The output headroom rules of that section are meant to close the first case,
+and the output and summing stages are being changed to meet them. The other two
+are not mended yet; the crossing run shows them until they are.
