@@ -76,6 +76,9 @@ def section(command, text, status, prefixes, figure):
         lines.append("")
     if figure:
         values = figure_values(logs, figure)
+        # with mismatch samples, the nominal run beside them stays out of the statistics
+        if any("_sample_" in run for run in values):
+            values = {run: value for run, value in values.items() if "_sample_" in run}
         missing = sorted(run for run, value in values.items() if value is None)
         usable = [value for value in values.values() if value is not None]
         lines += [f"{figure} over {len(values)} runs, of which {len(missing)} printed no value.", ""]

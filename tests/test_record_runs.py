@@ -99,3 +99,14 @@ def test_record_needs_corners_in_the_configuration(tmp_path):
     config.write_text('include = "x.toml"\n')
     code, text, error = write(tmp_path, sim_output(tmp_path, [4.0, 5.0]), "--corners", str(config))
     assert code != 0 and not text and "no corner" in error
+
+
+def test_record_leaves_the_nominal_run_out_of_the_statistics(tmp_path):
+    output = sim_output(tmp_path, [4.0, 6.0])
+    nominal = tmp_path / "sim" / "spec" / "gm_sweep" / "tt"
+    nominal.mkdir()
+    (nominal / "run.log").write_text("gm_dev_pct = 100\n")
+    code, text, _ = write(tmp_path, output, "--figure", "gm_dev_pct")
+    assert code == 0
+    assert "gm_dev_pct over 2 runs, of which 0 printed no value." in text
+    assert f"{5:<8.4g}  {math.sqrt(2):<9.4g}" in text
