@@ -1,0 +1,102 @@
+Bench figures at tt and ss_cold
+===============================
+
+These are the figures of the offset, swing, start-up, operating-point, gm and
+slew benches on the schematic netlists of the four blocks as they stood when
+the benches were rewritten. Each table names the command that made it. The
+other corners and the crossings are judged by ``signoff run`` and recorded by
+``make crossings`` (doc/crossings.rst).
+
+Offset
+------
+
+The offset bench reads OUT - INP of the unity-gain buffer at the row's CM. At
+CM 0 and CM VDD a 0.1 V source in the feedback path keeps OUT 0.1 V inside the
+rail while both inputs sit on it, and the figure is OUT - INP less that source.
+The runs were
+
+    signoff sim signoff/kelrail.toml offset --corner tt --samples 30 -j 2 --out build/runs/offset_tt
+    signoff sim signoff/kelrail.toml offset --corner ss_cold --samples 30 -j 2 --out build/runs/offset_ss_cold
+
+Every one of the 300 runs gave a figure, and none was refused. The mean and
+sigma below were worked out from the 30 values that each condition printed.
+
+=======  ===========  ======  ========  =============  =============  ===========
+Corner   CM           Mean    Sigma     Mean - 3 sig.  Mean + 3 sig.  Limit
+=======  ===========  ======  ========  =============  =============  ===========
+tt       0            -0.743  2.165     -7.238         5.751          12
+tt       0.1 V        -0.722  2.156     -7.190         5.745          12
+tt       VDD/2        -0.643  2.049     -6.790         5.503          9
+tt       VDD - 0.1 V  -0.200  2.277     -7.030         6.629          12
+tt       VDD          -0.195  2.265     -6.989         6.599          12
+ss_cold  0            -0.728  2.293     -7.608         6.151          12
+ss_cold  0.1 V        -0.718  2.285     -7.573         6.138          12
+ss_cold  VDD/2        -0.647  2.233     -7.345         6.051          9
+ss_cold  VDD - 0.1 V  -0.230  2.407     -7.452         6.992          12
+ss_cold  VDD          -0.223  2.390     -7.394         6.948          12
+=======  ===========  ======  ========  =============  =============  ===========
+
+All figures are in mV. Both rows are met at both corners: offset_mid at
+-6.79 mV (tt) and -7.35 mV (ss_cold), offset_rail at -7.24 mV and -7.61 mV,
+both at CM 0.
+
+A planted 5 mV source between INP and the buffer's input must move the figure
+by -5 mV and make it negative at CM 0. The unit test
+``test_planted_input_offset_on_the_real_cells`` does this on the real cells at
+tt and reads the shift within 0.1 mV.
+
+Other benches
+-------------
+
+=========================  =======  =========
+Figure                     tt       ss_cold
+=========================  =======  =========
+swing.gap_high_mv          4.587    4.088
+swing.gap_low_mv           2.201    1.553
+startup.startup_us         none     none
+op.sat_margin_mv           34.85    57.4
+gm_sweep.gm_dev_pct        4.393    6.616
+gm_sweep.gm_mean_us        134.8    138.6
+gm_sweep.in_tail_ua_cm0p1  0.00038  0.000013
+slew.slew_min_vus          1.855    1.724
+=========================  =======  =========
+
+The runs were these, with ``--corner ss_cold`` and ``--out build/runs/NAME_ss_cold``
+for the second column where the corner is not listed:
+
+    signoff sim signoff/kelrail.toml swing --corner tt -j 1 --out build/runs/swing_tt
+    signoff sim signoff/kelrail.toml startup --corner tt,ss_cold -j 1 --out build/runs/startup
+    signoff sim signoff/kelrail.toml op --corner tt,ss_cold -j 1 --out build/runs/op
+    signoff sim signoff/kelrail.toml gm_sweep --corner tt -j 1 --out build/runs/gm_tt
+    signoff sim signoff/kelrail.toml slew --corner tt -j 1 --out build/runs/slew_tt
+
+The start-up runs give no figure: at the end of each run, 20 us after the
+ramp, VREF is 47% short of its settled value at tt and 88% short at ss_cold,
+and at ss_cold with CM 0.4 V OUT is still 3.7 mV from INP (the note on VREF
+start-up). The least saturation margin is that of the switch mirror's cascode
+(xmnswco1) at CM VDD - 0.1 V at tt and of its output device (xmnswo1) at
+ss_cold. The slew figure is the rising edge, and the falling edge slews at
+8.76 V/us at tt and 7.67 V/us at ss_cold (the note on the slow rising edge).
+
+Other corners
+-------------
+
+The same benches at the three other corners, from
+
+    signoff sim signoff/kelrail.toml BENCH --corner ss_hot,ff_cold,ff_hot -j 2 --out build/runs/BENCH_others
+
+for BENCH in op, swing and slew:
+
+=================  =======  =======  =======
+Figure             ss_hot   ff_cold  ff_hot
+=================  =======  =======  =======
+op.sat_margin_mv   -69.56   42.72    -175.4
+swing.gap_high_mv  7.22     3.457    523.5
+swing.gap_low_mv   9.528    1.388    559.6
+slew.slew_min_vus  4.296    1.188    5.143
+=================  =======  =======  =======
+
+At ff_hot the swing rows run at 1.62 V, the fast-and-hot point of the output
+headroom rules, where the open-loop gain has collapsed (38.6 dB at CM VDD -
+0.1 V in doc/crossings.rst). There OUT - INP leaves its band 0.29 V above and
+0.25 V below mid-supply.
