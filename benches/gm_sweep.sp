@@ -9,7 +9,7 @@
 .csparam supply={vdd}
 * gm is read at 1 MHz, on the plateau between the first stage's dominant pole and
 * the UGF; lower down, and up to 0.5 MHz within 20 mV of a rail, the core's output
-* conductance times the folding nodes' swing takes up to 45% off the reading
+* conductance times the folding nodes' swing takes up to half off the reading
 .param fgm=1meg
 .csparam frequency={fgm}
 

@@ -96,6 +96,12 @@ swing.gap_low_mv   9.528    1.388    559.6
 slew.slew_min_vus  4.296    1.188    5.143
 =================  =======  =======  =======
 
+The offset rows at those three corners, from ``signoff sim signoff/kelrail.toml
+offset --corner ss_hot,ff_cold,ff_hot --samples 30 -j 2 --out
+build/runs/offset_others``, are met with every one of the 450 runs giving a
+figure: offset_mid at -7.32 mV and offset_rail at -7.57 mV at worst, both at
+ff_cold (the second at CM 0).
+
 At ff_hot the swing rows run at 1.62 V, the fast-and-hot point of the output
 headroom rules, where the open-loop gain has collapsed (38.6 dB at CM VDD -
 0.1 V in doc/crossings.rst). There OUT - INP leaves its band 0.29 V above and
