@@ -22,8 +22,17 @@ vfb out inn 0
 set num_threads=1
 set width=1000
 
+* no source stepping or transient fallback, as in the offset deck
+optran 1 1 0 0 0 0
+
 * show cuts device names to 21 characters, so display keeps the whole ones
 op
+set found = "$&out"
+strcmp missing "$found" ""
+if $missing eq 0
+  echo "op: refused, no operating point at CM 0.1 V without source stepping or the transient fallback"
+  quit
+end
 let follow = (v(out)-v(inp))*1e3
 echo "op: at CM 0.1 V, OUT - INP is $&follow mV"
 show m : id vds vdsat > op_low.txt
@@ -33,7 +42,14 @@ display > op_names.txt
 let top = supply-0.1
 alterparam cm = $&top
 reset
+optran 1 1 0 0 0 0
 op
+set found = "$&out"
+strcmp missing "$found" ""
+if $missing eq 0
+  echo "op: refused, no operating point at CM VDD - 0.1 V without source stepping or the transient fallback"
+  quit
+end
 let follow = (v(out)-v(inp))*1e3
 echo "op: at CM VDD - 0.1 V, OUT - INP is $&follow mV"
 show m : id vds vdsat > op_high.txt

@@ -875,6 +875,12 @@ def test_op_bench_on_kit_devices(tmp_path):
             assert float(figures[f"{group}_{side}_ua"]) == pytest.approx(current, abs=0.01)
 
 
+def test_op_bench_refuses_a_missing_operating_point(tmp_path):
+    run = run_deck(tmp_path, "op", (CASES / "no_dc_point.spice").read_text())
+    assert "op: refused, no operating point at CM 0.1 V" in run.stdout
+    assert not (tmp_path / "benches" / "op_low.txt").exists()
+
+
 def test_op_exemption_table_of_the_cells_reads():
     exempt = op_report.load_exempt(BENCHES / "op_exempt.toml")
     assert exempt["triode"] and exempt["rail"]["low"] and exempt["rail"]["high"]
