@@ -38,7 +38,7 @@ of the 300 offset runs at tt and ss_cold, every time with success. That stepping
 ends with a full Newton solve at the normal gmin, so its result satisfies the
 circuit's own equations. The transient fallback does
 not: it stops after a fixed time and once left OUT 5 mV from its DC value. The
-offset, gm and start-up decks therefore run ``optran 1 1 0 0 0 0`` (Newton and
+offset, gm, start-up and op decks therefore run ``optran 1 1 0 0 0 0`` (Newton and
 dynamic gmin stepping only) before ``op``. A failed ``op`` leaves the vectors of
 its plot empty, which the decks detect with ``strcmp`` on ``$&out`` and then
 print why they refuse the figure.
