@@ -85,16 +85,25 @@ The same benches at the three other corners, from
 
     signoff sim signoff/kelrail.toml BENCH --corner ss_hot,ff_cold,ff_hot -j 2 --out build/runs/BENCH_others
 
-for BENCH in op, swing and slew:
+for BENCH in op, swing, slew, gm_sweep and startup:
 
-=================  =======  =======  =======
-Figure             ss_hot   ff_cold  ff_hot
-=================  =======  =======  =======
-op.sat_margin_mv   -69.56   42.72    -175.4
-swing.gap_high_mv  7.22     3.457    523.5
-swing.gap_low_mv   9.528    1.388    559.6
-slew.slew_min_vus  4.296    1.188    5.143
-=================  =======  =======  =======
+===================  =======  =======  =======
+Figure               ss_hot   ff_cold  ff_hot
+===================  =======  =======  =======
+op.sat_margin_mv     -69.56   42.72    -175.4
+swing.gap_high_mv    7.22     3.457    523.5
+swing.gap_low_mv     9.528    1.388    559.6
+slew.slew_min_vus    4.296    1.188    5.143
+gm_sweep.gm_dev_pct  6.642    7.801    16.35
+startup.startup_us   none     none     none
+===================  =======  =======  =======
+
+Again no start-up run gives a figure: VREF ends 34% short of its settled value
+at ss_hot, 45% at ff_cold and 17% at ff_hot. At ff_hot the gm sweep's worst
+point is CM 0, where the P pair is close to triode, and there the reading still
+depends on the frequency at 1 MHz: by hand on a copy of that run's deck it is
+92 uS from 10 kHz to 100 kHz, 100.5 uS at 1 MHz and 106.9 uS at 10 MHz, against
+about 123 uS in mid-range.
 
 The offset rows at those three corners, from ``signoff sim signoff/kelrail.toml
 offset --corner ss_hot,ff_cold,ff_hot --samples 30 -j 2 --out
