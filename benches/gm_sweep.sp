@@ -7,9 +7,10 @@
 
 .param vdd=1.8 cm={vdd/2}
 .csparam supply={vdd}
-* gm is read at 1 MHz, on the plateau between the first stage's dominant pole and
-* the UGF; lower down, and up to 0.5 MHz within 20 mV of a rail, the core's output
-* conductance times the folding nodes' swing takes up to half off the reading
+* gm is read at 1 MHz, between the first stage's dominant pole and the UGF. Lower
+* down, the core's output conductance times the folding nodes' swing takes up to
+* half off the reading near a rail; a P pair close to triode (CM 0 at ff_hot)
+* still loses 6% at 1 MHz
 .param fgm=1meg
 .csparam frequency={fgm}
 

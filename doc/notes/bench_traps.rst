@@ -76,7 +76,9 @@ the core's output conductance times that swing adds to the pair currents. An AC
 sweep from 10 Hz to 10 MHz, run by hand on a copy of that deck, shows the
 reading at CM 0 climbing from 70 uS at 10 Hz to 108 uS at 100 kHz and 130 uS
 above 0.5 MHz, while at CM 0.16 V it is flat from 10 kHz on. The deck reads gm
-at 1 MHz, on the plateau that sets the unity-gain frequency at every CM.
+at 1 MHz, on the plateau that sets the unity-gain frequency. The one point seen
+off the plateau there is CM 0 at ff_hot, where the P pair is close to triode
+and the reading goes on rising from 100.5 uS at 1 MHz to 106.9 uS at 10 MHz.
 
 Stand-in
 --------
