@@ -14,6 +14,11 @@ PARAMETERS = ("id", "vds", "vdsat")
 SIDES = (("low", "op_low.txt", "CM 0.1 V"), ("high", "op_high.txt", "CM VDD - 0.1 V"))
 SAVED_NAME = re.compile(r"^\s*@(m\.\S+?)\[id\]")
 DEFAULT_EXEMPT = Path(__file__).resolve().parent / "op_exempt.toml"
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by Magic", re.MULTILINE)
+MOS_LINE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.IGNORECASE)
+LENGTH = re.compile(r"\bl\s*=\s*([0-9.eE+-]+)")
+DRAWN_NAME = re.compile(r"^x\d+$")
 
 
 class ReportError(Exception):
@@ -93,6 +98,84 @@ def own_name(path):
     return path.rpartition(".")[2]
 
 
+# extracted blocks
+
+def mos_signatures(text, source):
+    """Each MOSFET of a subcircuit text by its name, keyed by model, gate length, gate net and the unordered
+    drain and source nets. Parallel fingers, and a device drawn as several fingers, share one key."""
+    devices = {}
+    for line in text.splitlines():
+        match = MOS_LINE.match(line.strip())
+        if not match:
+            continue
+        name, drain, gate, source_net, model, parameters = match.groups()
+        length = LENGTH.search(parameters)
+        if not length:
+            raise ReportError(f"{source}: {name} has no gate length")
+        key = (model.lower(), round(float(length[1]), 4), gate.lower(), frozenset((drain.lower(), source_net.lower())))
+        devices[name.lower()] = key
+    return devices
+
+
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return match[0] if match else None
+
+
+def drawn_names(cells_text, schematic_folder):
+    """For the block that the run simulates as extracted (Magic numbers its devices X0, X1 and so on), the
+    schematic instances that each drawn device stands for; a drawn dummy stands for none."""
+    blocks = EXTRACTED.findall(cells_text)
+    if not blocks:
+        return {}
+    if len(blocks) > 1:
+        raise ReportError(f"the run holds {len(blocks)} extracted blocks ({', '.join(blocks)}), whose drawn names clash")
+    block = blocks[0]
+    drawn_text = subcircuit(cells_text, block)
+    schematic_path = Path(schematic_folder) / f"{block}.spice"
+    try:
+        schematic_text = subcircuit(schematic_path.read_text(), block)
+    except OSError as error:
+        raise ReportError(f"schematic of the extracted block {block}: {error}") from None
+    if drawn_text is None or schematic_text is None:
+        raise ReportError(f"subcircuit {block} is missing from the run's cells or from {schematic_path}")
+    by_key = {}
+    for name, key in mos_signatures(schematic_text, str(schematic_path)).items():
+        by_key.setdefault(key, []).append(name)
+    names = {}
+    for name, key in mos_signatures(drawn_text, "the run's extracted cells").items():
+        model, length, gate, ends = key
+        if key in by_key:
+            names[name] = tuple(sorted(by_key[key], key=natural))
+        elif ends == {gate}:
+            names[name] = ()
+        else:
+            raise ReportError(f"drawn device {name} of {block} ({model}, L {length}, gate {gate}, "
+                              f"between {' and '.join(sorted(ends))}) matches no schematic device")
+    return names
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def rename_drawn(devices, names):
+    """Devices of the extracted block take the whole paths of the schematic instances they stand for."""
+    if not names:
+        return devices
+    renamed = []
+    for candidates, values in devices:
+        own = own_name(candidates[0])
+        if len(candidates) == 1 and DRAWN_NAME.match(own):
+            if own not in names:
+                raise ReportError(f"{candidates[0]} is not a device of the extracted block")
+            parent = candidates[0].rpartition(".")[0]
+            stands_for = names[own]
+            candidates = tuple(f"{parent}.{name}" for name in stands_for) or (f"{candidates[0]} (dummy)",)
+        renamed.append((candidates, values))
+    return renamed
+
+
 # exemptions
 
 def load_exempt(path):
@@ -130,9 +213,9 @@ def check_names(devices, exempt):
 
 def shunt_current(devices, exempt):
     found = [abs(values["id"]) for candidates, values in devices if candidates == (exempt["clamp"]["shunt"],)]
-    if len(found) != 1:
+    if not found:
         raise ReportError(f"the clamp shunt {exempt['clamp']['shunt']} is not one whole column of the table")
-    return found[0]
+    return sum(found)
 
 
 def reason_for(path, side, exempt, clamp_idle):
@@ -174,14 +257,16 @@ def summarise(devices, exempt, side, off_below=0.0):
     return rows, min(saturating), currents
 
 
-def report(folder, exempt, off_below=0.0):
+def report(folder, exempt, off_below=0.0, schematic_folder=ROOT / "cells"):
     lines, names_file, least = [], folder / "op_names.txt", []
     names = read_names(names_file.read_text()) if names_file.exists() else []
+    cells_file = folder / "cells.spice"
+    drawn = drawn_names(cells_file.read_text(), schematic_folder) if cells_file.exists() else {}
     for side, file_name, label in SIDES:
         path = folder / file_name
         if not path.exists():
             raise ReportError(f"{path} is missing: run benches/op.sp in that folder first")
-        devices = resolve(read_show(path.read_text(), str(path)), names)
+        devices = rename_drawn(resolve(read_show(path.read_text(), str(path)), names), drawn)
         rows, (margin, device), currents = summarise(devices, exempt, side, off_below)
         lines.append(f"Operating point at {label}")
         lines.append(f"{'device':<40} {'vds mV':>9} {'vdsat mV':>9} {'margin mV':>10} {'id uA':>10}")

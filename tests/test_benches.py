@@ -941,3 +941,46 @@ def test_op_off_devices_need_not_saturate(current, least):
 def test_op_off_threshold_defaults_to_none():
     _, (margin, _), _ = op_report.summarise(off_case(1e-12), plain_exempt(triode=["xdut.xmpsw1"]), "low")
     assert margin == pytest.approx(-0.04)
+
+
+# operating point of a block simulated as extracted
+
+DRAWN = CASES / "op" / "drawn"
+
+
+def test_op_drawn_devices_take_their_schematic_names():
+    names = op_report.drawn_names((DRAWN / "cells.spice").read_text(), DRAWN)
+    assert names["x0"] == names["x1"] == names["x3"] == ("xmpa1", "xmpa2")
+    assert names["x4"] == ("xmpb1",)
+    assert names["x5"] == ("xmnwd",) and names["x6"] == ("xmnwm",)
+    assert names["x7"] == ()
+
+
+def test_op_drawn_devices_are_renamed_in_the_table():
+    names = op_report.drawn_names((DRAWN / "cells.spice").read_text(), DRAWN)
+    values = {"id": 1e-6, "vds": 0.3, "vdsat": 0.1}
+    devices = [(("xdut.xcore.x1",), values), (("xdut.xcore.x7",), values), (("xdut.xsum.xmcpl",), values)]
+    renamed = op_report.rename_drawn(devices, names)
+    assert [candidates for candidates, _ in renamed] == [
+        ("xdut.xcore.xmpa1", "xdut.xcore.xmpa2"), ("xdut.xcore.x7 (dummy)",), ("xdut.xsum.xmcpl",)]
+
+
+def test_op_drawn_device_with_no_schematic_match_fails():
+    text = (DRAWN / "cells.spice").read_text().replace("X4 OUTP INN TAIL", "X4 OUTP INP TAIL")
+    with pytest.raises(op_report.ReportError, match="matches no schematic device"):
+        op_report.drawn_names(text, DRAWN)
+
+
+def test_op_two_drawn_blocks_fail():
+    text = (DRAWN / "cells.spice").read_text()
+    with pytest.raises(op_report.ReportError, match="extracted blocks"):
+        op_report.drawn_names(text + text.replace("core", "core2"), DRAWN)
+
+
+def test_op_drawn_block_without_schematic_fails(tmp_path):
+    with pytest.raises(op_report.ReportError, match="schematic"):
+        op_report.drawn_names((DRAWN / "cells.spice").read_text(), tmp_path)
+
+
+def test_op_schematic_run_has_no_drawn_names():
+    assert op_report.drawn_names((DRAWN / "core.spice").read_text(), DRAWN) == {}
