@@ -118,7 +118,8 @@ def corner_table(config):
 def record(title, target, runs, prefixes=(), figure=None, corners=None):
     lines = [title, "=" * len(title), "",
              f"Written by ``make {target}`` (scripts/record_runs.py) from the runs below, whatever their outcome. "
-             "Each figure comes from the schematic netlists of the four blocks.", ""]
+             "The last line of each run's output names the blocks it simulated as schematics; "
+             "the others were simulated from their extracted layout.", ""]
     if corners:
         lines += corner_table(corners)
     for command, output in runs:
