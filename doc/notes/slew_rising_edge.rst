@@ -57,11 +57,26 @@ Attempts
      - 3.62
      - 2.27
      - 4.52
+   * - the same cells as 2, schematic
+     - 3.28
+     - 2.97
+     - 3.89
+     - 3.04
+     - 5.19
+   * - 3: and a feed-forward MOS capacitor (nfet 4/4, 6/4 or 8/4) from SWD
+       to NZ, schematic (not kept)
+     - 3.27 to 3.26
+     - 2.96 to 2.95
+     - 3.93 to 3.96
+     - 3.00 to 2.97
+     - 5.19 to 5.18
 
 Figures are the slower edge in V/us. The reference and attempt 2 come from
 ``signoff sim signoff/kelrail.toml slew`` (attempt 2 on the extracted core).
 Attempt 1 was run on a copy of the cells with the same stimulus in a transient
-deck of our own at each corner's process and temperature and 1.62 V. The gm
+deck of our own at each corner's process and temperature and 1.62 V. The
+schematic rows of attempts 2 and 3 come from the slew bench on a copy of the
+project whose configuration had the input core's layout key taken out. The gm
 sweep was unchanged by both (4.6% at tt and 7.4% worst on the schematic).
 
 The smaller mirror fingers raise the estimated sigma of the switch mirror from
@@ -70,6 +85,9 @@ that moves the N tail by under 2%, which the gm sweep with mismatch covers.
 
 What is left is about 0.1 us: the switch takes the tail progressively while
 the output crosses 0.95 V to 1.15 V, and the loop still needs about 60 ns from
-SWD to NZ. The row stays on the pending list. A structural change is still to
-be tried, such as a feed-forward capacitor from SWD to NZ that lifts the N
-tail as soon as the switch conducts.
+SWD to NZ. The feed-forward capacitor of attempt 3 did not help, because the
+kick it gives NZ is eaten within a few tens of nanoseconds by the N-tail diode,
+which conducts as soon as NZ rises, before the loop supplies the current.
+The drawn core is 0.3 V/us to 0.7 V/us slower than its schematic, so the wiring
+on the loop's inner nodes now costs as much as either size change won. The row
+stays on the pending list with its best figure, 2.27 V/us at ff_cold.
