@@ -9,32 +9,32 @@ xmnref2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=1
 * bias-line low-pass with the mirror gates
 xrvbn IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=35
 
-* pfet reference for the folding sources, 5 uA a finger at VBP
-* same L and density as the top sources so the 8:2 ratio copies 40 uA
+* pfet reference for the folding sources, 2.5 uA a finger at VBP
+* same size and density as the top source fingers, so eight fingers copy 20 uA
 xmnbp1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbp4 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmbp2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmbp3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmbp4 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* top cascode gate
-* the diode runs at the cascode's density; the triode device sets the source's VDS
-xmcpt VCP VCP XCP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmcptri XCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmncp1 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmncp2 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* sink line for the top cascode regulators, a filtered copy of VBN
+xrvcp VBN VCP VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * bottom cascode gate
-xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcntri XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=4 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmpcn VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmcnt VCN VCN XCN VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=2.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmcntri XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* class-AB stacks, 5 uA each through quarter-width replicas of the output and floating devices
-xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* class-AB stacks, 5 uA each
+* the output pfet is 14 times its replica and the output nfet 10 times its,
+* which settles about 70 uA in the output stage at tt
+xmpabn VABN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmabnf VABN VABN XABN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmabpo XABP XABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=37.5 l=1 ad=10.88 as=10.88 pd=75.58 ps=75.58
+xmabno XABN XABN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmabpo XABP XABP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.7 l=1 ad=3.103 as=3.103 pd=21.98 ps=21.98
 xmabpf VABP VABP XABP XABP sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmnabp1 VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnabp2 VABP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
