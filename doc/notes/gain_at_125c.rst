@@ -86,7 +86,7 @@ with the cells as committed.
      - 0.94 (note on class-AB sourcing)
 
 Two of the rules miss. At CM 0.1 V the first stage is loaded by the P pair's
-drains on PDN (gm/gds near 5 at ff and 125 C) and the bottom cascodes are not
+drains on PDN (gm/gds of 9 to 11 at ff and 125 C) and the bottom cascodes are not
 regulated, because a one-transistor regulator for them would hold PDN at an
 nfet's VGS, about 0.3 V at ff and 125 C, and take the P pair's headroom at
 CM 0. The output nfet at 0.1 V from VSS still gives 16.8 dB to 26 dB there, so
