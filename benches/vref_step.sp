@@ -57,6 +57,13 @@ end
 echo "vref_step: step down recovers in $&down us, step up in $&up us"
 
 * the bypass must let go again before each next edge
+let releasedown = -1
+let releaseup = -1
+meas tran releasedown when v(xdut.xbias.en)=0.8 fall=last from=5u to=204u
+meas tran releaseup when v(xdut.xbias.en)=0.8 fall=last from=205u to=405u
+let holddown = (releasedown-5u)*1e6
+let holdup = (releaseup-205u)*1e6
+echo "vref_step: the bypass lets go $&holddown us after the step down and $&holdup us after the step up"
 let enddown = -1
 let endup = -1
 meas tran enddown find v(xdut.xbias.en) at=204u

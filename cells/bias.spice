@@ -101,8 +101,8 @@ xmwlg VWL WLO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xmwll VWL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * hold: either comparator discharges HOLD, and a string of five long pfets on VBP
-* recharges it at about 3 nA, so the bypass stays on for some 100 us after VREF
-* comes back inside the window. The filter's own gate capacitance (about 1 pF)
+* recharges it at about 1.5 nA, so the bypass stays on for 45 us to 125 us after
+* VREF comes back inside the window. The filter's own gate capacitance (about 1 pF)
 * must settle through the chain before the bypass lets go, or VREF drops by up to
 * 1% when it opens. HOLD starts discharged, so the bypass also acts from power-up.
 xmhup1 HOLD VBP HU1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

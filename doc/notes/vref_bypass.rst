@@ -19,7 +19,8 @@ the chain, still lagged and took its charge from the MIM capacitor. The chain
 only settles in some 10 us at ss_cold with both ends held.
 
 The hold node is now recharged by a string of five long pfets on VBP at about
-3 nA, so the bypass stays on for 43 us to 81 us after the last window event.
+1.5 nA, so the bypass stays on for 45 us to 125 us after the last window event
+(the vref_step bench prints when it lets go).
 With that, VREF stays within 1 mV of VRG from 2 us after the supply ramp to
 300 us at all five corners (a scratch start-up deck with the buffer at
 mid-supply, run with ngspice on each corner's model section). The supply-step
