@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run every bench of the sign-off configuration at one corner and print the results table."""
+"""Print the results table: every bench run at one corner, or the worst of each row over a whole sign-off run."""
 import argparse
 import csv
 import subprocess
@@ -14,11 +14,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/kelrail.toml")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--from-run", action="store_true",
+                        help="read the values of the last `signoff run` of the configuration instead of simulating")
     arguments = parser.parse_args()
 
     config_path = ROOT / arguments.config
     name = config_path.stem
     config = tomllib.loads(config_path.read_text())
+    if arguments.from_run:
+        sys.exit(from_run(arguments.config, name, config))
     benches = [bench["name"] for bench in config.get("bench", [])]
     if not benches:
         sys.exit(f"results: {arguments.config} names no bench")
@@ -39,9 +43,7 @@ def main():
         with values.open() as handle:
             for row in csv.DictReader(handle):
                 worst.setdefault(row["row"], []).append(row)
-        # the locked rows come from the included limits, our own rows from the configuration itself
-        rows_of = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
-        limits = {spec["name"]: spec for spec in rows_of}
+        limits = row_limits(config)
         for row_name, rows in worst.items():
             spec = limits.get(row_name, {})
             pick = pick_worst(rows, spec)
@@ -49,6 +51,38 @@ def main():
                   f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {command(arguments, bench)} |")
     if failed:
         sys.exit(f"results: no figures from {', '.join(failed)}")
+
+
+def row_limits(config):
+    """The locked rows come from the included limits, our own rows from the configuration itself."""
+    rows_of = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+    return {spec["name"]: spec for spec in rows_of}
+
+
+def from_run(config_name, name, config, values=None):
+    """Worst value of each row over every corner of the last whole run; a row with no value is printed as such."""
+    values = Path(values) if values else ROOT / "build" / "signoff" / name / "spec" / "values.csv"
+    if not values.exists():
+        return f"results: {values} is missing, so `signoff run {config_name}` has not been run"
+    limits = row_limits(config)
+    found = {}
+    with values.open() as handle:
+        for row in csv.DictReader(handle):
+            found.setdefault(row["row"], []).append(row)
+    if not found:
+        return f"results: {values} holds no value"
+    run = f"signoff run {config_name}"
+    print("| Row | Figure | Limit | Worst | Unit | Where | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row_name, spec in limits.items():
+        rows = found.get(row_name)
+        if not rows:
+            print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | no value | {spec.get('unit', '')} | | | {run} |")
+            continue
+        pick = pick_worst(rows, spec)
+        print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | {float(pick['value']):.4g} "
+              f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {run} |")
+    return 0
 
 
 def command(arguments, bench):

@@ -35,3 +35,32 @@ def test_missing_configuration_fails(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"),
                           "--config", str(tmp_path / "absent.toml")], capture_output=True, text=True)
     assert run.returncode != 0
+
+
+# the worst of each row over a whole run
+
+def run_rows(config, capsys, values=ROOT / "tests" / "cases" / "results" / "values.csv"):
+    status = results_table.from_run("signoff/kelrail.toml", "kelrail", config, values)
+    return status, capsys.readouterr().out
+
+
+def test_whole_run_gives_the_worst_corner_of_each_row(capsys):
+    config = {"include": "signoff/kelrail.limits.toml"}
+    status, out = run_rows(config, capsys)
+    assert status == 0
+    gain = next(line for line in out.splitlines() if line.startswith("| gain |"))
+    settle = next(line for line in out.splitlines() if line.startswith("| settle |"))
+    assert "| 71.5 |" in gain and "ff_hot cmgap=0.1 cmside=-1" in gain
+    assert "| 0.85 |" in settle and "extracted" in settle
+    assert "signoff run signoff/kelrail.toml" in gain
+
+
+def test_whole_run_lists_a_row_without_value(capsys):
+    status, out = run_rows({"include": "signoff/kelrail.limits.toml"}, capsys)
+    iq = next(line for line in out.splitlines() if line.startswith("| iq |"))
+    assert "no value" in iq
+
+
+def test_whole_run_without_values_fails(tmp_path, capsys):
+    status, _ = run_rows({"include": "signoff/kelrail.limits.toml"}, capsys, tmp_path / "values.csv")
+    assert status and "missing" in status
