@@ -31,7 +31,7 @@ signoff:
 	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-plots:
+plots: layout
 	signoff sim signoff/kelrail.toml gm_sweep --corner tt
 	$(PYTHON) benches/plot_gm_sweep.py build/signoff/kelrail.sim.gm_sweep/spec/gm_sweep/tt/gm_sweep.txt -o doc/gm_sweep_tt.png
 
@@ -45,19 +45,19 @@ CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_hig
 CROSSING_BENCHES := op ac_open ac_loop gm_sweep
 crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(RECORDS)/crossings_$(1)
 
-startup-long:
+startup-long: layout
 	mkdir -p $(RECORDS)
 	$(STARTUP_LONG) > $(RECORDS)/startup_long.txt 2>&1; echo "exit status $$?" >> $(RECORDS)/startup_long.txt
 	$(PYTHON) scripts/record_runs.py --title "Long start-up at ss_cold" --target startup-long \
 		--run "$(STARTUP_LONG)" $(RECORDS)/startup_long.txt --lines "startup" -o doc/startup_long.rst
 
-gm-mismatch:
+gm-mismatch: layout
 	mkdir -p $(RECORDS)
 	$(GM_MISMATCH) > $(RECORDS)/gm_mismatch.txt 2>&1; echo "exit status $$?" >> $(RECORDS)/gm_mismatch.txt
 	$(PYTHON) scripts/record_runs.py --title "gm flatness over 30 seeds at tt" --target gm-mismatch \
 		--run "$(GM_MISMATCH)" $(RECORDS)/gm_mismatch.txt --figure gm_dev_pct -o doc/gm_mismatch.rst
 
-crossings:
+crossings: layout
 	mkdir -p $(RECORDS)
 	$(foreach bench,$(CROSSING_BENCHES),$(call crossing,$(bench)) > $(RECORDS)/crossings_$(bench).txt 2>&1; \
 		echo "exit status $$?" >> $(RECORDS)/crossings_$(bench).txt;)

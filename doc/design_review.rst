@@ -127,8 +127,150 @@ command that made it.
      - Not built yet. The rule is in the gain-of-two description of the README
        and the case is on the pending list.
 
-Corner runs
------------
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was then read as a netlist and run at every
+corner, at the crossings and with mismatch, with longer and harder stimuli than
+its own benches used. The findings continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Gain at 125 C. The weak-inversion output pfet left the top folding
+       source and cascode about 0.27 V under it with a fast pfet at 125 C, so
+       the cascodes sat in triode and the open-loop gain fell to 39.8 dB at
+       ff_hot, CM VDD - 0.1 V. The output nfet did the same to the bottom
+       stack at CM 0.1 V.
+     - blocker
+     - Output stage at about 70 uA with the pfet kept at 150/1, folding
+       current halved to 20 uA, and regulated top cascodes after two sizing
+       attempts fell short (note on gain at 125 C). The gain row is met at
+       every corner and at the ff, 1.62 V, 125 C crossing (worst 71.5 dB).
+     - ac_open at every corner and at the crossing; op row; make crossings.
+   * - 13
+     - At ff_hot, CM 0, the P pair was 7 mV to 8 mV into triode because the
+       bottom folding nodes sat at 0.25 V to 0.27 V.
+     - major
+     - Bottom mirror at 30/2 and cascodes at 56/2.5 with the VCN generator
+       resized, so PDN sits at 0.175 V and the P pair keeps 38 mV above
+       saturation at ff, 1.62 V, 125 C.
+     - gm_flat at every corner on the extracted core; op row; make crossings.
+   * - 14
+     - VREF crept up through its low-pass for about 1.5 ms after power-up,
+       and the start-up bench, with a 10 mV band and negative times clamped
+       to zero, reported 0 us.
+     - major
+     - A two-way bypass around the low-pass, with window comparators at about
+       40 mV either side of VREF's unfiltered node, a hold of 45 us to 125 us,
+       and a bias-valid gate (notes on the VREF bypass and on VREF start-up).
+       The start-up bench judges OUT within 1 mV and every bias line within
+       1% at five CMs.
+     - startup at every corner (0.10 us to 0.21 us); make startup-long at
+       ss_cold (0.13 us).
+   * - 15
+     - The rising edge stalled below 1 V/us between 0.93 V and 1.38 V, so
+       the 20% to 80% rate was 1.2 V/us to 1.9 V/us.
+     - major
+     - Cause found: the switch takes the P tail before the loop's slow inner
+       nodes raise the N tail. Two size changes in the loop were kept, and a
+       feed-forward capacitor was tried and dropped (note on the slow rising
+       edge). Our own slew row is still missed, best 2.27 V/us at ff_cold,
+       and stays on the pending list.
+     - slew at every corner.
+   * - 16
+     - The operating-point report exempted devices by substring, which also
+       exempted the switch mirror and the clamp devices that must saturate.
+     - major
+     - Exemptions by whole instance path from one table
+       (benches/op_exempt.toml), the clamp devices only while the shunt is
+       idle, and the output device beside a rail only at that rail's CM. The
+       drawn core's devices are mapped back to their schematic names by their
+       nets. Our own row op_saturation gates VDS - Vdsat >= 20 mV.
+     - op at every corner, CM 0.1 V and VDD - 0.1 V.
+   * - 17
+     - The swing bench drove the input to the rail and so measured only the
+       output device's on-resistance.
+     - major
+     - Swing is the farthest output at which OUT - INP stays within 1.6 mV of
+       its mid-supply value, searched in from each rail with a slow ramp.
+     - swing at every corner.
+   * - 18
+     - The offset servo held OUT at mid-supply with INP near a rail, which is
+       not the buffer's own error, and 3 of 30 seeds at ss_cold found no
+       operating point.
+     - major
+     - Offset is OUT - INP in unity gain for each seed, with no servo. The
+       deck allows only Newton and gmin stepping, then runs 2 us from the
+       operating point and refuses a seed whose output still moves (note on
+       bench traps). No seed was refused.
+     - offset_mid and offset_rail, 30 seeds at every corner.
+   * - 19
+     - Phase margin at ff_hot was thin (57.4 degrees in the stability row,
+       5.29 MHz with 20 kOhm at CM VDD - 0.1 V) before extraction.
+     - major
+     - The schematic was brought to at least 60 degrees and 5.5 MHz at every
+       corner before the core was drawn (worst 60.1 degrees and 5.64 MHz),
+       and every row is then judged on the extracted core.
+     - ac_loop and stability at every corner, on the extracted core.
+   * - 20
+     - gm flatness with mismatch had been seen on six seeds only.
+     - minor
+     - A 30-seed gm sweep at tt is a recorded make target, and the README
+       states the loop law as built.
+     - make gm-mismatch (doc/gm_mismatch.rst).
+   * - 21
+     - At CM 0 and VDD a plain follower reads only one sign of offset, so a
+       population with 3 sigma of 16.7 mV could read 12 mV and pass.
+     - major
+     - A 0.1 V source in the feedback path at those CMs, and a planted -5 mV
+       input source that the bench must read as negative.
+     - offset_rail at every corner; the planted-source tests in
+       tests/test_benches.py (stand-in and real cells at tt).
+   * - 22
+     - Rule 1 puts the output pfet in triode at OUT = VDD - 0.1 V, so the op
+       row would fail by construction, and a first stage of 60 dB left no
+       margin.
+     - major
+     - The output device beside a rail is exempted at that rail's CM only, by
+       whole name. The first stage gives 72.5 dB to 79.8 dB at VDD - 0.1 V
+       but 54.0 dB to 63.5 dB at CM 0.1 V, where the P-pair drains load PDN;
+       the gain row still holds there through the output stage (pending list).
+     - op row; ac_open at every corner.
+   * - 23
+     - A smaller output pfet meeting rule 1 would leave A2 below 1 when
+       sourcing 20 kOhm at OUT = VDD - 0.1 V.
+     - major
+     - The pfet stays 150/1 and rule 1 is met with current. A2 sourcing
+       20 kOhm at ff_hot is still 0.94, because the class-AB loop cannot turn
+       the output nfet down (note on class-AB sourcing, pending list), but the
+       UGF there holds.
+     - ac_loop at CM VDD - 0.1 V at every corner and at the crossing.
+   * - 24
+     - A one-shot VREF pre-charge would leave VREF wrong after a supply step,
+       and a bypass that acts at any difference would follow supply ripple.
+     - major
+     - The bypass acts both ways, only outside its window and only while the
+       bias is valid, and lets go after its hold.
+     - our own rows vref_step (VDD 1.98 V to 1.62 V and back) and
+       vref_ripple (20 mV of 10 kHz ripple) at every corner.
+   * - 25
+     - The CI estimate left out the 750 offset runs and a start-up that waits
+       for the filter.
+     - minor
+     - Start-up runs end 20 us after the ramp, the long start-up is a make
+       target, and the README records the wall time of the last whole CI run.
+     - CI wall time in the README.
+
+Corner runs of the first cut
+----------------------------
 
 The operating-point bench and the gm sweep were run outside CI at the corners
 that the findings name, on the schematic with estimated wire loads:
@@ -181,8 +323,8 @@ the run folder (``post.log``).
        appears from CM 0.3 V on (plot doc/gm_sweep_tt.png) and is the largest
        part of the 4.6% ripple at tt.
 
-Offset by device group
-----------------------
+Offset by device group, first cut
+---------------------------------
 
 The offset-by-group run puts a 1 mV source in series with one finger's gate and
 reads the change of the servo offset at tt, CM = VDD/2, without mismatch:
