@@ -19,7 +19,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/input_core.gds -o doc/input_core_layout.png
 
-results:
+results: layout
 	$(PYTHON) scripts/results_table.py --corner tt
 
 test: unit layout signoff
