@@ -82,11 +82,12 @@ xmpvflt16 VREF VSS VRF15 VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 
 xcvref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * upper window comparator, VWH high while VREF sits above VRWH
-* lvt pair at 1 uA so it still works with VREF near 0.8 V at ss and -40 C
+* lvt pair at 1 uA so it still works with VREF near 0.8 V at ss and -40 C;
+* lvt loads, because VREF reaches 1.6 V at ff and 125 C and the pair needs drain room there
 xmwhr WHD VRWH WHT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwhs WHO VREF WHT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwhd WHD WHD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwhm WHO WHD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwhd WHD WHD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwhm WHO WHD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmwht WHT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmwhg VWH WHO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwhl VWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -94,8 +95,8 @@ xmwhl VWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.9
 * lower window comparator, VWL high while VREF sits below VRWL
 xmwlr WLD VREF WLT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmwls WLO VRWL WLT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwld WLD WLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwlm WLO WLD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwld WLD WLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwlm WLO WLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmwlt WLT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmwlg VWL WLO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwll VWL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
