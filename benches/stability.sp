@@ -18,10 +18,10 @@ cl out 0 2p
 rl out mid {rload}
 vmid mid 0 {vdd/2}
 
-* loop closed at DC, opened at AC
-lfb out inn 1e12
-cin inn inj 1
-vinj inj 0 dc 0 ac 1
+* loop broken by a series source, so INN = OUT + vinj; INN is a gate, so -v(out)/v(inn)
+* is the loop gain. A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too
+* poorly conditioned for the upper decades, and the unwrapped phase jumped by 360 degrees.
+vinj inn out dc 0 ac 1
 
 .control
 set num_threads=1
