@@ -87,3 +87,13 @@ The behavioural stand-in injects VDD's slope through 15.9 nF into 1 Ohm, which
 is 2.9 mV at the input during the 10 us supply ramp. That alone kept OUT out of
 the 1 mV start-up band until the ramp ended, so the test of a start-up finished
 before the ramp's end lowers the injection capacitor.
+
+With the drawn core, dynamic gmin stepping fails at most operating points and
+ngspice falls back to true gmin stepping, which takes 3.8 s a point. The gm
+sweep then needs about six minutes a corner and ran past its five-minute limit
+in the whole run at three corners, so its limit is now 12 minutes. Source
+stepping was tried instead: on copies of the tt run decks it gave the same gm
+to five digits and the same offset to the microvolt in less than half the time,
+but on the gm stand-in it found an operating point that put gm_dev_pct 0.1%
+off the hand-worked figure at 1.62 V, which we have not explained, so the decks
+keep Newton and gmin stepping.
