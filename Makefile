@@ -40,7 +40,7 @@ plots: layout
 RECORDS := build/records
 OUTSIDE := benches/outside_ci.toml
 STARTUP_LONG := signoff sim signoff/kelrail.toml startup --corner ss_cold --at cmside=-1 --at cmgap=0.4 --at runend=5m --at maxstep=200n -j 1 --out $(RECORDS)/startup_long
-GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 2 --out $(RECORDS)/gm_mismatch
+GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 4 --out $(RECORDS)/gm_mismatch
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_high_passives,ss_cold_low_passives
 CROSSING_BENCHES := op ac_open ac_loop gm_sweep
 crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(RECORDS)/crossings_$(1)
