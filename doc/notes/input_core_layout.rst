@@ -11,8 +11,10 @@ Floorplan
 ---------
 
 Every device is drawn as single-gate fingers in rows, and the rows are grouped
-by well. The cell holds two columns of well groups and is 186.2 um wide and
-163.2 um tall (30,400 um²).
+by well. The cell holds two columns of well groups and is 167.1 um wide and
+156.2 um tall (26,100 um², from ``make layout`` and the lvs figure of
+``signoff run signoff/input_core.toml``), after the loop's mirrors were
+shrunk for the rising edge (note on the slow rising edge).
 
 ==================  ===================================================================
 Group               Rows, bottom first
