@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-plot results test unit signoff plots startup-long gm-mismatch crossings clean
+.PHONY: all tables layout layout-plot results test unit signoff plots startup-long gm-mismatch crossings loop-steps clean
 
 all: tables layout results
 
@@ -43,6 +43,7 @@ STARTUP_LONG := signoff sim signoff/kelrail.toml startup --corner ss_cold --at c
 GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 4 --out $(RECORDS)/gm_mismatch
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_high_passives,ss_cold_low_passives
 CROSSING_BENCHES := op ac_open ac_loop gm_sweep
+LOOP_STEPS := signoff sim $(OUTSIDE) loop_steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out $(RECORDS)/loop_steps
 crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(RECORDS)/crossings_$(1)
 
 startup-long: layout
@@ -65,6 +66,13 @@ crossings: layout
 		$(foreach bench,$(CROSSING_BENCHES),--run "$(call crossing,$(bench))" $(RECORDS)/crossings_$(bench).txt) \
 		--lines "least margin" --lines "ac_loop:" --lines "ac_open:" --lines "gm_sweep:" --corners $(OUTSIDE) \
 		-o doc/crossings.rst
+
+loop-steps: layout
+	mkdir -p $(RECORDS)
+	$(LOOP_STEPS) > $(RECORDS)/loop_steps.txt 2>&1; echo "exit status $$?" >> $(RECORDS)/loop_steps.txt
+	$(PYTHON) scripts/record_runs.py --title "Square-root loop and VREF bypass through steps" --target loop-steps \
+		--run "$(LOOP_STEPS)" $(RECORDS)/loop_steps.txt --lines "loop_steps:" -o doc/loop_steps.rst
+	$(PYTHON) benches/plot_loop_steps.py $(RECORDS)/loop_steps/spec/loop_steps/tt/loop_steps.txt -o doc/loop_steps_tt.png
 
 clean:
 	rm -rf build
