@@ -66,7 +66,7 @@ xmmr5 PDN NL VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=
 * replica bypass, 1.8 pF from PL to NL
 * With the N pair alone (CM near VDD) the replica pfet carries under 5 uA at ff and 125 C,
 * so PL swings hard and the mirrored half of the signal reaches NL late. The capacitor
-* carries that half past the replica pair. Below 1.5 pF it costs UGF at ss and 125 C.
+* carries that half past the replica pair. A smaller one costs UGF at ss and 125 C.
 * GP and GN have no capacitor between them: one there costs phase margin at the same point.
 xcpn PL NL sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
