@@ -44,8 +44,10 @@ which settles about 70 uA in the output stage at tt (89 uA at ff_hot, 51 uA at
 ss_cold). The bottom mirror is five 30/2 fingers a side and the bottom
 cascodes are 56/2.5, with their gate generator retuned so that PDP and PDN sit
 near 0.175 V at ff_hot. The Miller capacitors are 1.7 pF into NDN and 0.3 pF
-into PDN, and a 0.4 pF capacitor joins GP and GN (notes on the Miller return
-and on the regulated cascode). Supply current at tt is 176 uA.
+into PDN (notes on the Miller return and on the regulated cascode). A 0.4 pF
+capacitor from GP to GN was later replaced by a 1.8 pF bypass across the
+mirror-side replica pair (note on the phase margin at ff_hot). Supply current
+at tt is 176 uA.
 
 Rules at the fast-hot and slow-cold points
 ------------------------------------------

@@ -24,8 +24,10 @@ and the top cascode form an inner loop through the 1.7 pF on NDN, and the main
 loop gain shows its resonance near 60 MHz. At ff and 125 C it peaks 5.8 dB
 below unity at CM 0.5 V and 6.5 dB below unity at VDD/2, and 9.4 dB to 14 dB
 below unity at the other corners. A 0.4 pF MIM
-capacitor from GP to GN lowers it by about 2 dB, and a larger one costs phase
-margin. The first cut, with its 40 uA folding current, peaked 17.5 dB below
+capacitor from GP to GN lowered it by about 2 dB, and a larger one cost phase
+margin. That capacitor has since made way for a bypass across the mirror-side
+replica pair, which keeps the resonance 4.3 dB to 8.3 dB below unity on the
+extracted core (note on the phase margin at ff_hot). The first cut, with its 40 uA folding current, peaked 17.5 dB below
 unity. A 30 uA folding current peaked 10 dB below unity but lost 0.6 dB of
 gain at CM 0.1 V, and its stability runs at tt hit the solver trap described
 in the note on the loop-probe sweep, so it was not kept. This margin must be
