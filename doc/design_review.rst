@@ -217,8 +217,12 @@ its own benches used. The findings continue the numbering above.
        5.29 MHz with 20 kOhm at CM VDD - 0.1 V) before extraction.
      - major
      - The schematic was brought to at least 60 degrees and 5.5 MHz at every
-       corner before the core was drawn (worst 60.1 degrees and 5.64 MHz),
-       and every row is then judged on the extracted core.
+       corner before the core was drawn. On the extracted core the stability
+       row then read 51.1 degrees at ff_hot, CM 1.8 V, where the N pair works
+       alone and the mirror-side replica pair put a pole near 30 MHz in the
+       mirrored half of the signal. A 1.8 pF bypass across that pair, in place
+       of the GP-to-GN capacitor, gives 62.3 degrees there (note on the phase
+       margin at ff_hot), with the UGF at 5.66 MHz worst.
      - ac_loop and stability at every corner, on the extracted core.
    * - 20
      - gm flatness with mismatch had been seen on six seeds only.
