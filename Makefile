@@ -44,7 +44,7 @@ GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 4 --o
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_high_passives,ss_cold_low_passives
 CROSSING_BENCHES := op ac_open ac_loop gm_sweep
 LOOP_STEPS := signoff sim $(OUTSIDE) loop_steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out $(RECORDS)/loop_steps
-crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out $(RECORDS)/crossings_$(1)
+crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out $(RECORDS)/crossings_$(1)
 
 startup-long: layout
 	mkdir -p $(RECORDS)
