@@ -115,5 +115,6 @@ inner nets in lower case. A bench that picks core devices by their schematic
 instance names finds none of them once the buffer simulates the drawn core.
 The operating-point report is such a bench: ``signoff sim signoff/kelrail.toml
 op --corner tt -j 2`` stops with "no device has ptail in its instance name".
-It needs ``--schematic``, or a report that finds the core's devices by their
-nets.
+The report now maps every drawn device back to the schematic instances with
+the same model, gate length, gate net and pair of drain and source nets, and
+treats a drawn dummy (gate, drain and source on one rail) as off.
