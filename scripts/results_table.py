@@ -65,6 +65,7 @@ def from_run(config_name, name, config, values=None):
     if not values.exists():
         return f"results: {values} is missing, so `signoff run {config_name}` has not been run"
     limits = row_limits(config)
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
     found = {}
     with values.open() as handle:
         for row in csv.DictReader(handle):
@@ -81,8 +82,15 @@ def from_run(config_name, name, config, values=None):
             continue
         pick = pick_worst(rows, spec)
         print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | {float(pick['value']):.4g} "
-              f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {run} |")
+              f"| {pick['unit']} | {pick['where']} | {netlist_text(pick['netlist'], drawn)} | {run} |")
     return 0
+
+
+def netlist_text(label, drawn):
+    """signoff calls a run schematic while any block is one, so name the blocks simulated from their layout."""
+    if label == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, other blocks schematic"
+    return label
 
 
 def command(arguments, bench):

@@ -64,3 +64,12 @@ def test_whole_run_lists_a_row_without_value(capsys):
 def test_whole_run_without_values_fails(tmp_path, capsys):
     status, _ = run_rows({"include": "signoff/kelrail.limits.toml"}, capsys, tmp_path / "values.csv")
     assert status and "missing" in status
+
+
+def test_whole_run_names_the_drawn_blocks(capsys):
+    config = {"include": "signoff/kelrail.limits.toml", "cell": [{"name": "input_core", "layout": "build/x.gds"}]}
+    status, out = run_rows(config, capsys)
+    gain = next(line for line in out.splitlines() if line.startswith("| gain |"))
+    settle = next(line for line in out.splitlines() if line.startswith("| settle |"))
+    assert "input_core extracted, other blocks schematic" in gain
+    assert "| extracted |" in settle
