@@ -19,7 +19,36 @@ kelrail is a rail-to-rail-input buffer amplifier IP for SKY130 sensor chips. It 
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row's worst figure over the five corners (tt; ss_cold and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C) from the last whole CI run, `.ci/run` on a clean clone, whose `signoff run signoff/kelrail.toml` ended SIGNOFF OPEN. `python3 scripts/results_table.py --from-run` printed it from that run's values. Every row simulated the input core from its extracted layout, with the other three blocks as schematics. signoff's own table calls these figures "met on the schematic", because three of the four blocks are schematics, and its log names them. The rows below the specification's (op_saturation, slew, vref_step and vref_ripple) are our own.
+
+| Row | Figure | Limit | Worst | Unit | Where | Netlist | Run |
+|---|---|---|---|---|---|---|---|
+| gm_flat | gm_sweep.gm_dev_pct | <= 15 | 7.48 | % | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain | ac_open.gain_db | >= 70 | 71.5 | dB | ff_hot cmgap=0.1 cmside=-1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| ugf | ac_loop.ugf_mhz | >= 5 | 5.656 | MHz | ss_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| pm | ac_loop.pm_deg | >= 55 | 67.68 | deg | ff_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| settle | step.settle_us | <= 1.5 | 0.7035 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| offset_mid | offset.vos_mv | -9 to 9 | -7.042 | mV | ff_cold cmside=0, 3sigma of 30 samples | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| offset_rail | offset.vos_mv | -12 to 12 | -7.329 | mV | ss_cold cmgap=0 cmside=-1, 3sigma of 30 samples | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| swing_high | swing.gap_high_mv | <= 150 | 5.362 | mV | ss_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| swing_low | swing.gap_low_mv | <= 150 | 4.308 | mV | ff_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| iq | iq.iq_ua | <= 300 | 178.7 | uA | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| cmrr | cmrr.cmrr_db | >= 70 | 93.83 | dB | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| psrr | psrr.psrr_db | >= 55 | 60.15 | dB | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| track_tt | track.err_mv | <= 3 | 0.6394 | mV | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| track | track.err_mv | <= 5 | 0.8358 | mV | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| stability | stability.pm_min_deg | >= 55 | 62.34 | deg | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| startup | startup.startup_us | <= 5 | 0.2055 | us | ss_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| model_agree | model.ugf_err_pct | <= 15 | no value | % | | | signoff run signoff/kelrail.toml |
+| model_ugf | model.ugf_mhz | >= 5 | no value | MHz | | | signoff run signoff/kelrail.toml |
+| op_saturation | op.sat_margin_mv | >= 20 | 31.5 | mV | ff_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| slew | slew.slew_min_vus | >= 4 | 2.351 | V/us | ff_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| vref_step | vref_step.recover_us | <= 5 | 1.014 | us | ss_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| vref_ripple | vref_ripple.window_mv | <= 40 | 19.8 | mV | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+
+Three rows are open, and `signoff/pending` gives each one's reason. Our own slew row misses at four corners (2.35 V/us at ff_cold), because the switch takes the P tail on a rising edge before the square-root loop has raised the N tail. Three attempts are recorded in doc/notes/slew_rising_edge.rst. The two model rows wait for the Verilog-A model. The pending list also keeps two of the output-stage design rules that are not met: the first stage's 64 dB at CM 0.1 V (54 dB to 63.5 dB) and A2 sourcing 20 kOhm at VDD - 0.1 V (0.94 at ff_hot). It also records a rail-to-rail excursion of OUT on a fast falling step, which the settle row does not catch.
+
+The same CI run signed off the drawn core: `signoff run signoff/input_core.toml` ended SIGNOFF PASS, with gm_flat on the extraction at 5.64% (tt), 7.03% (ss_cold), 7.48% (ss_hot), 7.30% (ff_cold) and 6.97% (ff_hot), and both planted faults caught. Over 30 mismatch seeds at tt, gm_flat on the drawn core is 7.8% on average and 13.4% at mean plus 3 sigma (doc/gm_mismatch.rst, made on the cells before the replica bypass went into the summing stage). The whole CI run took 1,677 s (28 minutes) on 8 cores: 218 unit tests in 39 s, 13.6 minutes for the input core (its gm sweep at five corners, then the two faults), and 13.6 minutes for the buffer's rows.
 
 ![Input core layout](doc/input_core_layout.png)
 
