@@ -53,18 +53,19 @@ there and the same change in ``cells/input_core.spice``.
 Results
 -------
 
-``signoff run signoff/input_core.toml`` ends SIGNOFF PASS: no DRC error in
-Magic or KLayout, a unique LVS match (50 devices and 27 nets after merging),
-265 extracted capacitors, and gm_flat met at every corner.
+``signoff run signoff/input_core.toml`` ends SIGNOFF PASS in the last whole CI
+run: no DRC error in Magic or KLayout, an LVS match (127 devices and 11 ports),
+3.0 pF of extracted wiring, and gm_flat met at every corner on the extraction,
+with the gm sweep loading the core with the real summing stage.
 
 =========  ===========
 Corner     gm_flat (%)
 =========  ===========
-tt         4.50
-ss_cold    6.60
-ss_hot     7.05
-ff_cold    7.90
-ff_hot     5.28
+tt         5.64
+ss_cold    7.03
+ss_hot     7.48
+ff_cold    7.30
+ff_hot     6.97
 =========  ===========
 
 The same run plants two faults in a copy of the project, and both are caught.
@@ -78,13 +79,18 @@ Fault                                       Result
                                             well net unmatched and VDD short of two bodies
 ==========================================  ==========================================================
 
-The whole run takes about 2 minutes on two cores (``-j 2``), 70 to 85 s of it
-for the two faults.
+The whole run took 13.6 minutes in CI on 8 cores, 375 s for the gm sweep at
+five corners and 427 s for the two faults, because gmin stepping at every CM
+point makes a gm sweep about six minutes long on the drawn core (note on bench
+traps).
 
-Extraction moves the buffer's UGF by under 1% (5.25 MHz extracted against
-5.29 MHz on the schematic without wire loads, at ff_hot with CM VDD - 0.1 V,
-from ``signoff sim signoff/kelrail.toml ac_loop --corner ff_hot -j 2``, with
-and without ``--schematic``).
+On the first cut of the other blocks, extraction moved the buffer's UGF by
+under 1% (5.25 MHz extracted against 5.29 MHz on the schematic without wire
+loads, at ff_hot with CM VDD - 0.1 V, from ``signoff sim signoff/kelrail.toml
+ac_loop --corner ff_hot -j 2``, with and without ``--schematic``). It cost more
+elsewhere: 7 degrees of the stability row at ff_hot before the replica bypass
+(note on the phase margin at ff_hot) and 0.3 V/us to 0.7 V/us of rising slew
+(note on the slow rising edge).
 
 Minimum met3 area
 -----------------
