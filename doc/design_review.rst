@@ -182,9 +182,10 @@ its own benches used. The findings continue the numbering above.
      - Cause found: the switch takes the P tail before the loop's slow inner
        nodes raise the N tail. Two size changes in the loop were kept, and a
        feed-forward capacitor was tried and dropped (note on the slow rising
-       edge). Our own slew row is still missed, best 2.27 V/us at ff_cold,
-       and stays on the pending list.
-     - slew at every corner.
+       edge). Our own slew row is still missed, 2.35 V/us at ff_cold in the
+       last CI run, and stays on the pending list.
+     - slew at every corner; make loop-steps (doc/loop_steps.rst) plots both
+       tails through a fast step across the handover.
    * - 16
      - The operating-point report exempted devices by substring, which also
        exempted the switch mirror and the clamp devices that must saturate.
@@ -193,14 +194,16 @@ its own benches used. The findings continue the numbering above.
        (benches/op_exempt.toml), the clamp devices only while the shunt is
        idle, and the output device beside a rail only at that rail's CM. The
        drawn core's devices are mapped back to their schematic names by their
-       nets. Our own row op_saturation gates VDS - Vdsat >= 20 mV.
+       nets. Our own row op_saturation gates VDS - Vdsat >= 20 mV (31.5 mV
+       worst, at ff_cold, in the last CI run).
      - op at every corner, CM 0.1 V and VDD - 0.1 V.
    * - 17
      - The swing bench drove the input to the rail and so measured only the
        output device's on-resistance.
      - major
      - Swing is the farthest output at which OUT - INP stays within 1.6 mV of
-       its mid-supply value, searched in from each rail with a slow ramp.
+       its mid-supply value, searched in from each rail with a slow ramp
+       (5.4 mV from VDD and 4.3 mV from VSS worst in the last CI run).
      - swing at every corner.
    * - 18
      - The offset servo held OUT at mid-supply with INP near a rail, which is
@@ -210,7 +213,8 @@ its own benches used. The findings continue the numbering above.
      - Offset is OUT - INP in unity gain for each seed, with no servo. The
        deck allows only Newton and gmin stepping, then runs 2 us from the
        operating point and refuses a seed whose output still moves (note on
-       bench traps). No seed was refused.
+       bench traps). No seed was refused. Mean plus or minus 3 sigma reaches
+       -7.0 mV at mid-supply and -7.3 mV near a rail in the last CI run.
      - offset_mid and offset_rail, 30 seeds at every corner.
    * - 19
      - Phase margin at ff_hot was thin (57.4 degrees in the stability row,
@@ -227,8 +231,9 @@ its own benches used. The findings continue the numbering above.
    * - 20
      - gm flatness with mismatch had been seen on six seeds only.
      - minor
-     - A 30-seed gm sweep at tt is a recorded make target, and the README
-       states the loop law as built.
+     - A 30-seed gm sweep at tt is a recorded make target (7.8% on average,
+       13.4% at mean plus 3 sigma on the drawn core), and the README states
+       the loop law as built.
      - make gm-mismatch (doc/gm_mismatch.rst).
    * - 21
      - At CM 0 and VDD a plain follower reads only one sign of offset, so a
@@ -263,15 +268,16 @@ its own benches used. The findings continue the numbering above.
      - major
      - The bypass acts both ways, only outside its window and only while the
        bias is valid, and lets go after its hold.
-     - our own rows vref_step (VDD 1.98 V to 1.62 V and back) and
-       vref_ripple (20 mV of 10 kHz ripple) at every corner.
+     - our own rows vref_step (VDD 1.98 V to 1.62 V and back, 1.01 us worst)
+       and vref_ripple (20 mV of 10 kHz ripple, VREF within 19.8 mV of its
+       unfiltered node) at every corner; make loop-steps.
    * - 25
      - The CI estimate left out the 750 offset runs and a start-up that waits
        for the filter.
      - minor
      - Start-up runs end 20 us after the ramp, the long start-up is a make
        target, and the README records the wall time of the last whole CI run.
-     - CI wall time in the README.
+     - CI wall time in the README (1,677 s on 8 cores).
 
 Corner runs of the first cut
 ----------------------------
