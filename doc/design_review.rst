@@ -127,12 +127,15 @@ command that made it.
      - Not built yet. The rule is in the gain-of-two description of the README
        and the case is on the pending list.
 
-Review of the first cut
------------------------
+Review of the first cut and of the changed plan
+-----------------------------------------------
 
 The first transistor-level cut was then read as a netlist and run at every
 corner, at the crossings and with mismatch, with longer and harder stimuli than
-its own benches used. The findings continue the numbering above.
+its own benches used (findings 12 to 20). The plan's fixes then went to one
+more review, by hand calculation only (findings 21 to 25). The findings
+continue the numbering above, and the last column names the runs on the
+current cells that cover each one.
 
 .. list-table::
    :header-rows: 1
