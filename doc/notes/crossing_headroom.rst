@@ -22,3 +22,15 @@ sink (xmnzd) is 16 mV into triode at CM 0.1 V.
 The output headroom rules of that section are meant to close the first case,
 and the output and summing stages are being changed to meet them. The other two
 are not mended yet; the crossing run shows them until they are.
+
+After the output stage and folding bias were changed (note on gain at 125 C),
+the loop mirrors resized (note on the slow rising edge) and the starved N tail
+exempted at CM 0.1 V, the crossings were run again on the drawn core
+(``make crossings``, doc/crossings.rst). The gain holds at every crossing
+(71.5 dB worst, at ff, 1.62 V, 125 C, CM 0.1 V), the UGF too (5.59 MHz worst,
+at ss, 1.98 V, 125 C, CM VDD - 0.1 V, with 20 kOhm), and gm_flat reaches 13.3%
+at ff, 1.62 V, -40 C against 15%. The switch mirror's cascode now keeps 35 mV
+to 40 mV. One case is left: at ff, 1.62 V, -40 C and CM 0.1 V the dead-zone sink
+xmnzd is 9.9 mV into triode while the loop holds the N tail at zero, which is
+the dead zone doing its job, but the exemption table does not name it yet. The
+case stays on the pending list.
