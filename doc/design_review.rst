@@ -280,7 +280,7 @@ current cells that cover each one.
      - minor
      - Start-up runs end 20 us after the ramp, the long start-up is a make
        target, and the README records the wall time of the last whole CI run.
-     - CI wall time in the README (1,677 s on 8 cores).
+     - CI wall time in the README (1,570 s on 8 cores).
 
 Corner runs of the first cut
 ----------------------------

@@ -79,8 +79,8 @@ Fault                                       Result
                                             well net unmatched and VDD short of two bodies
 ==========================================  ==========================================================
 
-The whole run took 13.6 minutes in CI on 8 cores, 375 s for the gm sweep at
-five corners and 427 s for the two faults, because gmin stepping at every CM
+The whole run took 12 to 14 minutes in CI on 8 cores, 317 s to 375 s for the
+gm sweep at five corners and 399 s to 427 s for the two faults, because gmin stepping at every CM
 point makes a gm sweep about six minutes long on the drawn core (note on bench
 traps).
 

@@ -48,7 +48,7 @@ The table gives each row's worst figure over the five corners (tt; ss_cold and s
 
 Three rows are open, and `signoff/pending` gives each one's reason. Our own slew row misses at four corners (2.35 V/us at ff_cold), because the switch takes the P tail on a rising edge before the square-root loop has raised the N tail. Three attempts are recorded in doc/notes/slew_rising_edge.rst. The two model rows wait for the Verilog-A model. The pending list also keeps two of the output-stage design rules that are not met: the first stage's 64 dB at CM 0.1 V (54 dB to 63.5 dB) and A2 sourcing 20 kOhm at VDD - 0.1 V (0.94 at ff_hot). It also records a rail-to-rail excursion of OUT on a fast falling step, which the settle row does not catch.
 
-The same CI run signed off the drawn core: `signoff run signoff/input_core.toml` ended SIGNOFF PASS, with gm_flat on the extraction at 5.64% (tt), 7.03% (ss_cold), 7.48% (ss_hot), 7.30% (ff_cold) and 6.97% (ff_hot), and both planted faults caught. Over 30 mismatch seeds at tt, gm_flat on the drawn core is 7.8% on average and 13.4% at mean plus 3 sigma (doc/gm_mismatch.rst, made on the cells before the replica bypass went into the summing stage). The whole CI run took 1,677 s (28 minutes) on 8 cores: 218 unit tests in 39 s, 13.6 minutes for the input core (its gm sweep at five corners, then the two faults), and 13.6 minutes for the buffer's rows.
+The same CI run signed off the drawn core: `signoff run signoff/input_core.toml` ended SIGNOFF PASS, with gm_flat on the extraction at 5.64% (tt), 7.03% (ss_cold), 7.48% (ss_hot), 7.30% (ff_cold) and 6.97% (ff_hot), and both planted faults caught. Over 30 mismatch seeds at tt, gm_flat on the drawn core is 7.8% on average and 13.4% at mean plus 3 sigma (doc/gm_mismatch.rst, made on the cells before the replica bypass went into the summing stage). The whole CI run took 1,570 s (26 minutes) on 8 cores: 219 unit tests in 38 s, 12.1 minutes for the input core (its gm sweep at five corners, then the two faults), and 13.3 minutes for the buffer's rows. The run before it, one commit of documents and pending rows earlier, gave the same table and took 1,677 s.
 
 ![Input core layout](doc/input_core_layout.png)
 
