@@ -33,6 +33,8 @@ def main():
     parser.add_argument("--title", default="Input gm at tt")
     parser.add_argument("--run", default="signoff sim signoff/kelrail.toml gm_sweep --corner tt",
                         help="the run that made the data, printed under the plot")
+    parser.add_argument("--netlist", default="input core extracted, other blocks schematic",
+                        help="what the run simulated, for the footer")
     args = parser.parse_args()
 
     cm, gm, n_tail, p_tail = load(args.data)
@@ -58,7 +60,7 @@ def main():
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    figure.text(0.01, 0.005, f"run: {args.run} (schematic)", fontsize=7, color="grey")
+    figure.text(0.01, 0.005, f"run: {args.run} ({args.netlist})", fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output, dpi=120)
     print(f"wrote {output}")

@@ -333,7 +333,7 @@ the run folder (``post.log``).
      - tt, ss_cold
      - The N-tail current at CM 0.1 V is 0.0004 uA at tt and below 0.0001 uA at
        ss_cold (gm_sweep's in_tail_ua_cm0p1). A residual of about 0.3 uA
-       appears from CM 0.3 V on (plot doc/gm_sweep_tt.png) and is the largest
+       appears from CM 0.3 V on (still there on the drawn core in doc/gm_sweep_tt.png) and is the largest
        part of the 4.6% ripple at tt.
 
 Offset by device group, first cut
