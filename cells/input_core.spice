@@ -158,8 +158,8 @@ xmnex NW NW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xmnclamp NZ NW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * N tail, 1:5 from the loop, up to 12.5 uA
-* weak inversion at 125 nA/um, for the slow-cold handover where its VDS is near 0.3 V;
-* L = 1 so that the loop's 2.5 uA can lift NZ within about 50 ns when slewing
+* W/L 5 at 2.5 uA a finger keeps it in weak inversion, for the slow-cold handover where
+* its VDS is near 0.3 V; L = 1 so that the loop's 2.5 uA can lift NZ within about 50 ns
 xmntd NZ NZ VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmntail1 NCS NZ VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmntail2 NCS NZ VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

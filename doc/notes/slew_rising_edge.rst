@@ -91,3 +91,9 @@ which conducts as soon as NZ rises, before the loop supplies the current.
 The drawn core is 0.3 V/us to 0.7 V/us slower than its schematic, so the wiring
 on the loop's inner nodes now costs as much as either size change won. The row
 stays on the pending list with its best figure, 2.27 V/us at ff_cold.
+
+The operating-point work that followed (note on operating margins at the top
+end) changed the kept cells again at the same gate areas: the RSD diode and its
+copies are now 2/2, the switch mirror 8/2 under 16/1 cascodes. The slew row then
+read 2.35 V/us at ff_cold on the drawn core in the last whole CI run
+(``signoff run signoff/kelrail.toml``), the figure on the pending list.
