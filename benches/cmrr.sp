@@ -13,15 +13,17 @@ ib vbs ibias 5u
 * input and load
 vin src 0 {vdd/2}
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
 
-* DC servo: an ideal bench amplifier, limited to 1 V about the input, drives INN
+* DC servo: an ideal bench amplifier, limited to 1 V about the input, drives SENSE
 * until OUT sits at VDD/2. Without the limit, some samples near the top rail fail
 * to find an operating point. A gain of 100 leaves OUT within vos/100 of
 * mid-supply; a higher gain stalls the operating point of a 90 dB buffer.
 vmid mid 0 {vdd/2}
-bservo inn 0 v=v(src)+tanh(1e2*(v(out)-v(mid)))
+bservo sense 0 v=v(src)+tanh(1e2*(v(out)-v(mid)))
 
 .control
 set num_threads=1
@@ -35,7 +37,7 @@ if held gt 1m
   echo "cmrr: the servo left OUT $&held V away from mid-supply"
   set broken = 1
 end
-let vos = v(inp)-v(inn)
+let vos = v(inp)-v(sense)
 let spread = vecmax(vos)-vecmin(vos)
 let points = length(vos)
 let lowest = vecmin(vos)*1e3

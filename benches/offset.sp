@@ -15,15 +15,17 @@ vdd vdd 0 {vdd}
 vbs vbs 0 {vdd}
 ib vbs ibias 5u
 
-* input and load, INN = OUT - shift
+* input and load, SENSE = OUT - shift
 vin src 0 {cm}
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
-vfb out inn {shift}
+vfb out sense {shift}
 
 * Newton's starting point at the ports
-.nodeset v(inp)={cm} v(out)={cm} v(inn)={cm-shift}
+.nodeset v(inp)={cm} v(out)={cm} v(sense)={cm-shift}
 
 .control
 set num_threads=1
@@ -40,9 +42,9 @@ if $missing eq 0
   quit
 end
 let vos = (v(out)-v(inp)-fbshift)*1e3
-let fb = v(out)-v(inn)
+let fb = v(out)-v(sense)
 set vosmv = $&vos
-echo "offset: CM $&level V, OUT $&v(out) V, INN $&v(inn) V, feedback source $&fb V"
+echo "offset: CM $&level V, OUT $&v(out) V, SENSE $&v(sense) V, feedback source $&fb V"
 
 * a true, stable DC point stays put when a transient starts from it; the first
 * steps can kick OUT by tens of microvolts and back, so the end is compared

@@ -14,9 +14,11 @@ ib vbs ibias 5u
 * unity-gain buffer at CM 0.1 V, then at VDD - 0.1 V
 vin src 0 {cm}
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
-vfb out inn 0
+vfb out sense 0
 
 .control
 set num_threads=1

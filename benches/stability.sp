@@ -13,15 +13,17 @@ ib vbs ibias 5u
 * input and load
 vin src 0 {cm}
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
 rl out mid {rload}
 vmid mid 0 {vdd/2}
 
-* loop broken by a series source, so INN = OUT + vinj; INN is a gate, so -v(out)/v(inn)
-* is the loop gain. A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too
+* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider load SENSE
+* far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain. A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too
 * poorly conditioned for the upper decades, and the unwrapped phase jumped by 360 degrees.
-vinj inn out dc 0 ac 1
+vinj sense out dc 0 ac 1
 
 .control
 set num_threads=1
@@ -56,7 +58,7 @@ foreach load 1e12 20k
     set dcerr = $&dcerr
 
     ac dec 50 0.1 10g
-    let loop = -v(out)/v(inn)
+    let loop = -v(out)/v(sense)
     let loopdb = db(loop)
     let phase = cph(loop)*180/pi
     let startphase = abs(phase[0])

@@ -19,9 +19,11 @@ ib vbs ibias dc 5u pwl(0 0 10u 5u)
 * the input follows the ramp where its common mode is taken from VDD
 bin src 0 v=max({follow}*v(vdd)+{shift},0)
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
-vfb out inn 0
+vfb out sense 0
 
 .control
 set num_threads=1

@@ -13,9 +13,11 @@ ib vbs ibias 5u
 * 0.3 V to 1.3 V at 1 us and back at 6 us
 vin src 0 pwl(0 0.3 1u 0.3 1.01u 1.3 6u 1.3 6.01u 0.3 11u 0.3)
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
-vfb out inn 0
+vfb out sense 0
 
 .control
 set num_threads=1

@@ -15,11 +15,13 @@ ib vbs ibias 5u
 * sweep of the whole buffer can stall near the rails, a transient does not
 vin src 0 pwl(0 {vdd/2} 20u {vdd/2} 1.02m {target})
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
 rl out mid 20k
 vmid mid 0 {vdd/2}
-vfb out inn 0
+vfb out sense 0
 
 .control
 set num_threads=1

@@ -13,9 +13,11 @@ ib vbs ibias 5u
 * 100 us triangle from 0.1 V to VDD - 0.1 V, judged from 25 us to 125 us
 vin src 0 pwl(0 0.1 50u {vdd-0.1} 100u 0.1 150u {vdd-0.1})
 rin src inp 1k
-xdut inp inn out ibias vdd 0 kelrail
+xdut inp sense out ibias vdd 0 gain2 ref kelrail
+vgain2 gain2 0 0
+eref ref 0 vdd 0 0.5
 cl out 0 2p
-vfb out inn 0
+vfb out sense 0
 
 .control
 set num_threads=1

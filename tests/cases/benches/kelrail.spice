@@ -1,6 +1,6 @@
 * Behavioural stand-in for kelrail with figures that can be worked out by hand
 
-.subckt kelrail inp inn out ibias vdd vss
+.subckt kelrail inp inn out ibias vdd vss gain2 ref
 .param a0=10000 gbw=10e6 fp2=40e6 rout=500
 .param vos=0.5m kcm=0.5m kgm=0.2 kload=0 vref=0.9
 .param sr_rise=2 sr_fall=5

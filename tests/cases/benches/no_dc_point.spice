@@ -1,6 +1,6 @@
 * Stand-in with no DC solution: a node fed by a current that always grows
 
-.subckt kelrail inp inn out ibias vdd vss
+.subckt kelrail inp inn out ibias vdd vss gain2 ref
 rbias ibias vss 20k
 rinp inp vss 1meg
 eout out vss inp vss 1

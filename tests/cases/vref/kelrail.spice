@@ -10,7 +10,7 @@ ben en vss v=max(0.5*(1+tanh((abs(v(vref,vrg))-{window})/0.1m)),{stuck})
 bbypass vrg vref i=v(en,vss)*v(vrg,vref)*1m
 .ends vrefgen
 
-.subckt kelrail inp inn out ibias vdd vss
+.subckt kelrail inp inn out ibias vdd vss gain2 ref
 xbias vdd vss vref vrefgen
 rbias ibias vss 20k
 bout out vss v=v(inp,vss)

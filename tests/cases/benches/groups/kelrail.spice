@@ -4,7 +4,7 @@
 gchannel d s g s {gm}
 .ends gatefet
 
-.subckt kelrail inp inn out ibias vdd vss
+.subckt kelrail inp inn out ibias vdd vss gain2 ref
 rbias ibias vss 20k
 
 * input pair and a matched pair of loads at a quarter of its gm

@@ -1,6 +1,6 @@
 * Stand-in with kit devices for the operating-point report
 
-.subckt kelrail inp inn out ibias vdd vss
+.subckt kelrail inp inn out ibias vdd vss gain2 ref
 eout out vss inp vss 1
 xcore ibias inp vdd vss core_devices
 .ends kelrail
