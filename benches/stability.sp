@@ -20,9 +20,10 @@ cl out 0 2p
 rl out mid {rload}
 vmid mid 0 {vdd/2}
 
-* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider load SENSE
-* far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain. A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too
-* poorly conditioned for the upper decades, and the unwrapped phase jumped by 360 degrees.
+* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider
+* load SENSE far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain.
+* A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too poorly conditioned for the
+* upper decades, and the unwrapped phase jumped by 360 degrees.
 vinj sense out dc 0 ac 1
 
 .control
