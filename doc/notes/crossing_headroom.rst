@@ -34,3 +34,9 @@ to 40 mV. One case is left: at ff, 1.62 V, -40 C and CM 0.1 V the dead-zone sink
 xmnzd is 9.9 mV into triode while the loop holds the N tail at zero, which is
 the dead zone doing its job, but the exemption table does not name it yet. The
 case stays on the pending list.
+
+The dead-zone sink is now exempted by name at CM 0.1 V only, beside the N tail
+that it serves. With that, the op bench at the ff_cold corner's process and
+temperature and 1.62 V (``signoff sim signoff/kelrail.toml op --corner ff_cold
+--at vdd=1.62``) reads a least margin of 21.8 mV at CM 0.1 V and 30.9 mV at CM
+VDD - 0.1 V. The crossing record itself was not run again.
