@@ -56,6 +56,30 @@ let ptv = vector($count)
 * as in the offset deck, no source stepping or transient fallback
 optran 1 1 0 0 0 0
 
+* DC values at every point from one sweep, which starts each point from the last;
+* only the AC analysis below solves each operating point again from scratch
+set supply = $&supply
+dc vin 0 $supply 0.02
+let dcpoints = length(v(out))
+if dcpoints ne count
+  echo "gm_sweep: refused, the DC sweep stopped after $&dcpoints of $count points"
+  quit
+end
+let dcfollow = abs(v(out)-v(inp))
+let dcntail = i(vndp)+i(vndn)
+let dcptail = i(vpdp)+i(vpdn)
+set dcplot = $curplot
+strcmp notfirst "$dcplot" "dc1"
+if $notfirst ne 0
+  echo "gm_sweep: refused, the DC sweep left its values in $dcplot, not dc1"
+  quit
+end
+setplot const
+let followv = dc1.dcfollow
+let ntv = dc1.dcntail
+let ptv = dc1.dcptail
+destroy dc1
+
 set index = 0
 repeat $count
   let cmnow = 0.02*$index
@@ -65,24 +89,19 @@ repeat $count
   set cmnow = $&cmnow
   alter vin dc = $cmnow
 
-  op
+  let follow = followv[$index]
+  if follow gt 50m
+    echo "gm_sweep: OUT sits $&follow V away from INP at CM $cmnow V"
+    set broken = 1
+  end
+
+  ac lin 1 $frequency $frequency
   set found = "$&out"
   strcmp missing "$found" ""
   if $missing eq 0
     echo "gm_sweep: refused, no operating point at CM $cmnow V without source stepping or the transient fallback"
     quit
   end
-  let follow = abs(v(out)-v(inp))
-  if follow gt 50m
-    echo "gm_sweep: OUT sits $&follow V away from INP at CM $cmnow V"
-    set broken = 1
-  end
-  let ntail = i(vndp)+i(vndn)
-  let ptail = i(vpdp)+i(vpdn)
-  set ntail = $&ntail
-  set ptail = $&ptail
-
-  ac lin 1 $frequency $frequency
   let differential = i(vndn)-i(vndp)+i(vpdp)-i(vpdn)
   let gmnow = real(differential/(v(inp)-v(inn)))
   set gmnow = $&gmnow
@@ -90,8 +109,6 @@ repeat $count
   setplot const
   let cmv[$index] = $cmnow
   let gmv[$index] = $gmnow
-  let ntv[$index] = $ntail
-  let ptv[$index] = $ptail
   destroy all
   let index = $index+1
   set index = $&index

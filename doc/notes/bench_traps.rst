@@ -97,3 +97,14 @@ to five digits and the same offset to the microvolt in less than half the time,
 but on the gm stand-in it found an operating point that put gm_dev_pct 0.1%
 off the hand-worked figure at 1.62 V, which we have not explained, so the decks
 keep Newton and gmin stepping.
+
+The gm sweep first ran ``op`` and then ``ac`` at each of its 91 to 100 CM
+points, and ngspice's AC analysis solves its own operating point again, so every
+point paid for gmin stepping twice (about six minutes a corner on the drawn
+core). The deck now takes the DC values (OUT against INP, both tail currents)
+from one ``dc`` sweep over the same points, which starts each point from the
+last and takes about 4 s in all, and runs only ``ac`` at each point. At tt both
+versions print the same figures to the last digit (gm_flat 5.64%, gm 128.0 uS
+to 138.9 uS, N tail 0.36 nA at CM 0.1 V) and the sweep takes 2.0 minutes
+instead of 4.5 (``signoff sim signoff/kelrail.toml gm_sweep --corner tt``, and
+the deck before the change run on the same netlist).
