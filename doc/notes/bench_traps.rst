@@ -100,11 +100,12 @@ keep Newton and gmin stepping.
 
 The gm sweep first ran ``op`` and then ``ac`` at each of its 91 to 100 CM
 points, and ngspice's AC analysis solves its own operating point again, so every
-point paid for gmin stepping twice (about six minutes a corner on the drawn
+point paid for gmin stepping twice (up to six minutes a corner on the drawn
 core). The deck now takes the DC values (OUT against INP, both tail currents)
 from one ``dc`` sweep over the same points, which starts each point from the
-last and takes about 4 s in all, and runs only ``ac`` at each point. At tt both
-versions print the same figures to the last digit (gm_flat 5.64%, gm 128.0 uS
-to 138.9 uS, N tail 0.36 nA at CM 0.1 V) and the sweep takes 2.0 minutes
-instead of 4.5 (``signoff sim signoff/kelrail.toml gm_sweep --corner tt``, and
-the deck before the change run on the same netlist).
+last and takes about 4 s in all, and runs only ``ac`` at each point. On the
+first six points at tt, ``op`` and ``ac`` took 15.0 s and ``ac`` alone 8.1 s.
+The whole new sweep at tt took 2.0 minutes and printed the same figures as the
+last run of the old deck on the same cells, to the last digit (gm_flat 5.64%,
+gm 128.0 uS to 138.9 uS, N tail 0.36 nA at CM 0.1 V). Both were run by hand on
+the deck that ``signoff sim signoff/kelrail.toml gm_sweep --corner tt`` writes.
