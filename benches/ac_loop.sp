@@ -62,5 +62,8 @@ if $broken eq 0
   echo "ugf_mhz = $&ugf"
   echo "pm_deg = $&pm"
 end
+
+* loop gain and phase for the datasheet plot
+wrdata ac_loop.txt loopdb phase
 .endc
 .end

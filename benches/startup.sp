@@ -89,5 +89,8 @@ if $broken eq 0
     echo "startup_us = $&startup"
   end
 end
+
+* supply, input, output and VREF for the datasheet plot
+wrdata startup.txt v(vdd) v(inp) v(out) v(xdut.vref)
 .endc
 .end

@@ -52,6 +52,28 @@ end
 let rising = (risingleft-1u)*1e6
 let falling = (fallingleft-6u)*1e6
 echo "step: rising edge $&rising us, falling edge $&falling us"
+
+* distance from the final value 1 us after each edge, for the error budget
+set errorbroken = $broken
+let risingerror1us = -1
+let fallingerror1us = -1
+meas tran risingerror1us find risingerror at=2u
+meas tran fallingerror1us find fallingerror at=7u
+if risingerror1us lt 0
+  echo "step: no OUT value 1 us after the rising edge"
+  set errorbroken = 1
+end
+if fallingerror1us lt 0
+  echo "step: no OUT value 1 us after the falling edge"
+  set errorbroken = 1
+end
+let risingerror1us = risingerror1us*1e3
+let fallingerror1us = fallingerror1us*1e3
+echo "step: 1 us after the rising edge $&risingerror1us mV, after the falling edge $&fallingerror1us mV"
+let error1us = risingerror1us
+if fallingerror1us gt risingerror1us
+  let error1us = fallingerror1us
+end
 let settle = rising
 if falling gt rising
   let settle = falling
@@ -59,5 +81,11 @@ end
 if $broken eq 0
   echo "settle_us = $&settle"
 end
+if $errorbroken eq 0
+  echo "err_1us_mv = $&error1us"
+end
+
+* waveform for the datasheet plot
+wrdata step.txt v(inp) v(out)
 .endc
 .end
