@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-plot results test unit signoff plots startup-long gm-mismatch crossings loop-steps clean
+.PHONY: all tables layout layout-plot results test unit signoff plots datasheet startup-long gm-mismatch crossings loop-steps clean
 
 all: tables layout results
 
@@ -34,6 +34,10 @@ signoff:
 plots: layout
 	signoff sim signoff/kelrail.toml gm_sweep --corner tt
 	$(PYTHON) benches/plot_gm_sweep.py build/signoff/kelrail.sim.gm_sweep/spec/gm_sweep/tt/gm_sweep.txt -o doc/gm_sweep_tt.png
+
+# doc/datasheet.md and its plots from the last whole `signoff run` of both configurations
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff -o doc/datasheet.md
 
 # Runs outside CI, recorded under doc/ whatever their outcome
 

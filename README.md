@@ -81,7 +81,7 @@ Two commands set everything up and run it:
     make          # builds the gm/ID tables and the input core's layout, and prints the results table at tt
     make test     # unit tests, the layout, then `signoff run` on each configuration in signoff/
 
-`.ci/run` installs what the checks use and calls `make test`. After a whole run, `python3 scripts/results_table.py --from-run` prints the table above from its values.
+`.ci/run` installs what the checks use and calls `make test`. After a whole run, `python3 scripts/results_table.py --from-run` prints the table above from its values. `make datasheet` then writes doc/datasheet.md, with the error budget and the plots, from the same run.
 
 The project needs these tools on the machine: ngspice 45, Magic, netgen and KLayout (which the sign-off runs for DRC, LVS and extraction), Python 3.11 with numpy, matplotlib, pytest and gdstk, the klayout Python module for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line alone decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
@@ -96,9 +96,9 @@ Runs too long for CI are make targets whose output is recorded under doc/, failu
 | benches/ | ngspice testbenches, one for each figure family, the operating-point report and its exemption table, and the configuration of the runs outside CI |
 | sizing/ | the gm/ID table builder; tables go to build/gmid/ |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
-| scripts/ | the results table, the record writer of the make targets, and the pytest wrapper that CI uses |
+| scripts/ | the results table, the datasheet with its error budget and plots, the record writer of the make targets, and the pytest wrapper that CI uses |
 | tests/ | unit tests of our own measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review table, design notes in doc/notes/, the recorded runs, the gm plot and the layout picture |
+| doc/ | the design review table, design notes in doc/notes/, the recorded runs, the gm plot, the layout picture, and the generated datasheet with its plots |
 
 ## Gain of two (not built yet)
 
