@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import datasheet_plots  # noqa: E402
 import error_budget  # noqa: E402
 from results_table import limit_text, pick_worst  # noqa: E402
-from run_values import Run, RunError, changed_inputs, file_date, load_config, tree_state  # noqa: E402
+from run_values import Run, RunError, changed_inputs, load_config, tree_state  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STATUS = {"pass": "met", "fail": "missed", "error": "no value"}
@@ -204,7 +204,8 @@ def plots_section(run, doc, netlist, input_core):
             lines += [f"This plot ({what}) is not drawn, because {error}.", ""]
             problems.append(f"{name}: {error}")
             continue
-        lines += [f"![{title}]({name})", "", caption + f" It shows {what}, from `{run.source(name_bench(name))['command']}`."]
+        command = run.source(name_bench(name))["command"]
+        lines += [f"![{title}]({name})", "", f"{caption} It shows {what}, from `{command}`."]
         if missing:
             lines[-1] += f" These runs left no waveform: {', '.join(missing)}."
             problems.append(f"{name}: no waveform from {', '.join(missing)}")

@@ -84,8 +84,8 @@ def test_worst_corner_follows_the_figures(tmp_path, reverse_corners):
 
 def test_offset_takes_the_larger_magnitude_of_either_sign(tmp_path):
     config = config_copy(tmp_path)
-    lines = [line.replace("ss_hot cmside=0, 3sigma of 30 samples\",-1.0", "ss_hot cmside=0, 3sigma of 30 samples\",-6.0")
-             for line in values_lines()]
+    place = "ss_hot cmside=0, 3sigma of 30 samples\""
+    lines = [line.replace(f"{place},-1.0", f"{place},-6.0") for line in values_lines()]
     result = error_budget.budget(config, read_values(write_values(tmp_path, lines)))
     assert result["corners"]["ss_hot"]["terms"]["offset"][0] == pytest.approx(6000)
 
