@@ -19,7 +19,7 @@ frequencies (note on the regulated top cascode).
 A run of the same deck at tt with ngspice's per-device noise summary names
 the sources. At 1 MHz the ten fingers of the bottom folding mirror (xsum.xmml
 and xsum.xmmr) give about 13 nV/rtHz each of the 49 nV/rtHz. At 70 MHz the
-floating class-AB nfet xsum.xmcnr gives 51 nV/rtHz, and the class-AB bias
+output-side bottom cascode xsum.xmcnr gives 51 nV/rtHz, and the class-AB bias
 stacks in the bias block (xbias.xmnabp1, xmnabp2, xmpabn and xmabnf) 25 nV/rtHz
 to 33 nV/rtHz each, of the 101 nV/rtHz at OUT. Above the loop's crossover
 nothing suppresses what the class-AB control puts on GP and GN.
