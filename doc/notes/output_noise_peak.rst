@@ -24,7 +24,12 @@ stacks in the bias block (xbias.xmnabp1, xmnabp2, xmpabn and xmabnf) 25 nV/rtHz
 to 33 nV/rtHz each, of the 101 nV/rtHz at OUT. Above the loop's crossover
 nothing suppresses what the class-AB control puts on GP and GN.
 
-No fix has been tried, and no row limits the noise. A sampling switch whose
+No row limits the noise. One fix was tried: 0.8 pF MIM capacitors from VABP to
+VDD and from VABN and VCN to VSS brought the tt figure from 687 uV to 530 uV
+(722 uV to 577 uV with GAIN2 high), in the deck that the noise bench writes at
+tt, rerun by hand. It was not kept, because the start-up of those bias lines
+and the class-AB loop would then have to be run again at every corner for a
+figure that no row asks for. A sampling switch whose
 bandwidth with 2 pF is below the peak would see much less than the figures
 above, so the budget's noise term, which counts everything up to 1 GHz, is
 on the high side.
