@@ -5,9 +5,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-plot results test unit signoff plots startup-long gm-mismatch crossings loop-steps clean
+.PHONY: all tables layout model layout-plot results test unit signoff plots startup-long gm-mismatch crossings loop-steps thd clean
 
-all: tables layout results
+all: tables layout model results
 
 tables:
 	$(PYTHON) sizing/gmid.py build
@@ -16,13 +16,18 @@ tables:
 layout:
 	$(PYTHON) layout/input_core.py -o build/layout/input_core.gds
 
+# the Verilog-A model, which every sign-off run loads; OpenVAF takes a second, so it runs every time
+model:
+	mkdir -p build
+	openvaf model/kelrail.va -o build/kelrail.osdi
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/input_core.gds -o doc/input_core_layout.png
 
-results: layout
+results: layout model
 	$(PYTHON) scripts/results_table.py --corner tt
 
-test: unit layout signoff
+test: unit layout model signoff
 
 unit:
 	$(PYTHON) scripts/run_pytest.py tests
@@ -44,6 +49,7 @@ GM_MISMATCH := signoff sim $(OUTSIDE) gm_sweep --corner tt --samples 30 -j 4 --o
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_hot_high_passives,ss_cold_low_passives
 CROSSING_BENCHES := op ac_open ac_loop gm_sweep
 LOOP_STEPS := signoff sim $(OUTSIDE) loop_steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out $(RECORDS)/loop_steps
+THD_FIT := signoff sim signoff/kelrail.toml model --corner tt -j 1
 crossing = signoff sim $(OUTSIDE) $(1) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out $(RECORDS)/crossings_$(1)
 
 startup-long: layout
@@ -73,6 +79,12 @@ loop-steps: layout
 	$(PYTHON) scripts/record_runs.py --title "Square-root loop and VREF bypass through steps" --target loop-steps \
 		--run "$(LOOP_STEPS)" $(RECORDS)/loop_steps.txt --lines "loop_steps:" -o doc/loop_steps.rst
 	$(PYTHON) benches/plot_loop_steps.py $(RECORDS)/loop_steps/spec/loop_steps/tt/loop_steps.txt -o doc/loop_steps_tt.png
+
+thd: layout model
+	mkdir -p $(RECORDS)
+	$(THD_FIT) > $(RECORDS)/thd_fit.txt 2>&1 || { cat $(RECORDS)/thd_fit.txt; exit 1; }
+	$(PYTHON) model/thd.py --fitted build/signoff/kelrail.sim.model/spec/model/tt \
+		--spice build/signoff/kelrail.sim.model/spice --run "$(THD_FIT)" -o doc/model_thd.rst
 
 clean:
 	rm -rf build

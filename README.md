@@ -78,14 +78,14 @@ Design notes for each failure met on the way are in doc/notes/, and the review o
 
 Two commands set everything up and run it:
 
-    make          # builds the gm/ID tables and the input core's layout, and prints the results table at tt
+    make          # builds the gm/ID tables, the input core's layout and the Verilog-A model, and prints the results table at tt
     make test     # unit tests, the layout, then `signoff run` on each configuration in signoff/
 
 `.ci/run` installs what the checks use and calls `make test`. After a whole run, `python3 scripts/results_table.py --from-run` prints the table above from its values.
 
-The project needs these tools on the machine: ngspice 45, Magic, netgen and KLayout (which the sign-off runs for DRC, LVS and extraction), Python 3.11 with numpy, matplotlib, pytest and gdstk, the klayout Python module for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line alone decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice 45, OpenVAF (which compiles the Verilog-A model), Magic, netgen and KLayout (which the sign-off runs for DRC, LVS and extraction), Python 3.11 with numpy, matplotlib, pytest and gdstk, the klayout Python module for the layout picture, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line alone decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
-Runs too long for CI are make targets whose output is recorded under doc/, failures too: `make crossings` (doc/crossings.rst), `make gm-mismatch` (doc/gm_mismatch.rst) and `make startup-long` (doc/startup_long.rst).
+Runs too long for CI are make targets whose output is recorded under doc/, failures too: `make crossings` (doc/crossings.rst), `make gm-mismatch` (doc/gm_mismatch.rst), `make startup-long` (doc/startup_long.rst) and `make thd`, the model's distortion with a full-scale 100 kHz sine (doc/model_thd.rst).
 
 ## Files
 
@@ -95,6 +95,7 @@ Runs too long for CI are make targets whose output is recorded under doc/, failu
 | layout/ | the gdstk script of the input core and its picture script; the GDS goes to build/layout/ |
 | benches/ | ngspice testbenches, one for each figure family, the operating-point report and its exemption table, and the configuration of the runs outside CI |
 | sizing/ | the gm/ID table builder; tables go to build/gmid/ |
+| model/ | the Verilog-A model, its characterisation command and fit, and the distortion run; the compiled model goes to build/ |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and the pending list |
 | scripts/ | the results table, the record writer of the make targets, and the pytest wrapper that CI uses |
 | tests/ | unit tests of our own measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
