@@ -98,8 +98,10 @@ command that made it.
      - The loop fault changes the schematic and the layout script alike. The
        capacitor fault doubles one Miller capacitor, which must fail
        model_ugf.
-     - signoff run, faults. The faults come with the drawn core and the model
-       and are on the pending list until then.
+     - signoff run, faults: the loop fault in signoff/input_core.toml, the
+       capacitor fault (tests/faults/miller_cap_doubled.patch) in
+       signoff/kelrail.toml. Run by hand on a patched copy, the capacitor
+       fault gave a model UGF of 3.88 MHz at ss_hot (transistors 3.84 MHz).
    * - 9
      - In the gain-of-two mode a select switch sits inside every unity-gain
        loop. A W/L = 1 lvt switch is about 22 kOhm at ss_cold mid-supply, a
