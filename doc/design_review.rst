@@ -105,9 +105,16 @@ command that made it.
        loop. A W/L = 1 lvt switch is about 22 kOhm at ss_cold mid-supply, a
        29 MHz pole with INN, and takes about 18 degrees of margin.
      - major
-     - Divider always connected from OUT to REF, INN selected by transmission
-       gates of 3 kOhm or less at ss_cold.
-     - Not built yet (gain-of-two mode is on the pending list).
+     - Divider of 200 kOhm or more always connected from SENSE (tied to OUT)
+       to REF, and INN selected by transmission gates of 3 kOhm or less at
+       ss_cold. The unity-gain path is two gates in series, with the node
+       between them held at REF in gain of two, because a single off gate
+       leaked into the tap at ff_hot (notes on the gain-of-two mode and on
+       select gate leakage).
+     - Our own rows gain2_switch and gain2_divider (g2_parts), gain2_error,
+       gain2_bandwidth and gain2_pm (g2_loop) and gain2_settle (g2_step) at
+       every corner; stability and ac_loop with GAIN2 low at every corner
+       (note on SENSE loading in the unity-gain loop decks).
    * - 10
      - VREF follows VDD, so supply ripple moves the handover past a mid-supply
        input at ss_cold. With about 3.8 mV (sigma) between the N and P pair
@@ -121,11 +128,12 @@ command that made it.
        the margin is about 43 degrees, and no row checks it. A larger divider
        is worse.
      - major
-     - A MIM capacitor about equal to INN's capacitance across the
-       OUT-to-midpoint resistor, and a phase-margin row of 55 degrees or more
-       with GAIN2 on at every corner.
-     - Not built yet. The rule is in the gain-of-two description of the README
-       and the case is on the pending list.
+     - A MIM capacitor equal to the simulated capacitance on the tap across
+       the top half of the divider, switched in with the gain of two (note on
+       the gain-of-two mode).
+     - Our own row gain2_pm, 55 degrees or more with GAIN2 high at every
+       corner, OUT at 0.1 V, VDD/2 and VDD - 0.1 V, 2 pF alone and with
+       20 kOhm (g2_loop).
 
 Review of the first cut and of the changed plan
 -----------------------------------------------
