@@ -135,8 +135,9 @@ lfb out inn 1e12
 cin inn inj 1
 vinj inj 0 dc 0 ac 0.5 180
 
-* the gain select on its own, 0.1 V across its divider, SENSE driven at AC with the input
-xsel dsense dref 0 dinn vdd 0 gain_select
+* the gain select on its own in gain of two, where its capacitor bridges the upper half,
+* 0.1 V across its divider, SENSE driven at AC with the input
+xsel dsense dref vdd dinn vdd 0 gain_select
 vdsense dsense 0 dc {{vdd/2+0.1}} ac 0
 vdref dref 0 {{vdd/2}}
 

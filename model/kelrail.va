@@ -155,11 +155,12 @@ module kelrail(INP, SENSE, OUT, IBIAS, VDD, VSS, GAIN2, REF);
         vdd = V(VDD);
 
         // feedback select and divider
-        I(SENSE, MID) <+ V(SENSE, MID) * 2.0 / rdiv + cmid * ddt(V(SENSE, MID));
+        sel = 0.5 + 0.5 * tanh((V(GAIN2) - 0.5 * (vdd + vss)) / vsel);
+        // the capacitor across the upper half is switched in with gain of two only
+        I(SENSE, MID) <+ V(SENSE, MID) * 2.0 / rdiv + ddt(sel * cmid * V(SENSE, MID));
         I(MID, REF) <+ V(MID, REF) * 2.0 / rdiv;
         I(MID, VSS) <+ cmidp * ddt(V(MID, VSS));
         I(SENSE, VSS) <+ csense * ddt(V(SENSE, VSS));
-        sel = 0.5 + 0.5 * tanh((V(GAIN2) - 0.5 * (vdd + vss)) / vsel);
         vinn = V(SENSE) + sel * V(MID, SENSE);
 
         // input gates; each ddt takes a whole charge, since a factor outside it makes OpenVAF

@@ -100,3 +100,11 @@ a growing mode far above the UGF still gives a clean AC loop gain. That check
 caught the faulted ff_hot model before OUT's Miller load was in: OUT was still
 swinging 2 us after the step and ended 10.74 mV from where it started. The
 bench fails on such a model.
+
+When the select block's capacitor across the upper half of the divider was put
+behind a gate that opens in unity gain, the divider fit, which had measured the
+block with GAIN2 low, found that capacitor as -9.6 fF at ss_hot and the bench
+stopped. The block is now measured with GAIN2 high, where the capacitor is in
+circuit, and the model switches it with the select, as the cell does. The model
+bench at ss_hot then read 7.56 MHz against the transistors within 0.26%
+(``signoff sim signoff/kelrail.toml model --corner ss_hot``).
