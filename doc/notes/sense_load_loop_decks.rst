@@ -32,9 +32,10 @@ real loop gain was -19.3 dB, and +1.15 dB with the first fix, where it was
 to -14.2 dB in all three versions. This was a scratch deck built from the
 stability deck's ss_cold run, one CM at a time, so it is not in CI.
 
-The decks are locked rows' benches and are not ours to change, so the select
-block has to keep SENSE no more loaded than the first cut did, where the deck
-read at most -1.28 dB at ss_cold.
+The right fix is in the decks, which should open the loop with both injections.
+They judge locked rows, and that change to them is not made yet (it is on the
+pending list). Until it is, the select block keeps SENSE no more loaded than
+the first cut did, where the deck read at most -1.28 dB at ss_cold.
 
 Attempts
 --------

@@ -1,6 +1,6 @@
 # kelrail
 
-kelrail is a rail-to-rail-input buffer amplifier IP for SKY130 sensor chips. It takes an input whose common mode may sit anywhere from VSS to VDD and drives a 2 pF sampling capacitor with a unity-gain frequency of 5 MHz or more, from 1.62 V to 1.98 V and from -40 C to 125 C. It is a two-stage CMOS amplifier. Complementary lvt input pairs feed a folded-cascode summing stage with regulated top cascodes, which drives a class-AB common-source output stage with cascoded Miller compensation in cap_mim_m3_1. The tail currents of the two pairs are set by a square-root translinear loop, so the total input transconductance stays flat while the pairs hand over. The input core is drawn in common centroid and every buffer row is judged with its extraction.
+kelrail is a rail-to-rail-input buffer amplifier IP for SKY130 sensor chips. It takes an input whose common mode may sit anywhere from VSS to VDD and drives a 2 pF sampling capacitor with a unity-gain frequency of 5 MHz or more, from 1.62 V to 1.98 V and from -40 C to 125 C. A static pin GAIN2 switches it from a unity-gain buffer to a gain of two around a reference pin REF. It is a two-stage CMOS amplifier. Complementary lvt input pairs feed a folded-cascode summing stage with regulated top cascodes, which drives a class-AB common-source output stage with cascoded Miller compensation in cap_mim_m3_1. The tail currents of the two pairs are set by a square-root translinear loop, so the total input transconductance stays flat while the pairs hand over. The input core is drawn in common centroid and every buffer row is judged with its extraction. A Verilog-A model, fitted from the blocks at each corner, stands in for the transistors in chip-level simulation. The datasheet, with the error budget and the main plots, is [doc/datasheet.md](doc/datasheet.md).
 
 ```
                  IBIAS (5 uA)
@@ -10,11 +10,16 @@ kelrail is a rail-to-rail-input buffer amplifier IP for SKY130 sensor chips. It 
                  └─────────┘            │                      │
                                         ▼                      ▼
   INP ──►  ┌───────────────┐ NDP NDN ┌───────────────┐  GP  ┌───────────────┐
-  INN ──►  │  input_core   ├────────►│    summing    ├─────►│ output_stage  ├──► OUT
-           │ N pair, P pair│ PDP PDN │ folded cascode│  GN  │ class-AB pair │
-           │ sqrt loop     ├────────►│ class-AB ctrl ├─────►│ Miller caps   │
-           └───────────────┘         └───────▲───────┘      └───────┬───────┘
-                                             └──── NDN, PDN ◄───────┘
+           │  input_core   ├────────►│    summing    ├─────►│ output_stage  ├──► OUT
+      ┌───►│ N pair, P pair│ PDP PDN │ folded cascode│  GN  │ class-AB pair │
+      │INN │ sqrt loop     ├────────►│ class-AB ctrl ├─────►│ Miller caps   │
+      │    └───────────────┘         └───────▲───────┘      └───────┬───────┘
+      │                                      └──── NDN, PDN ◄───────┘
+      │    ┌──────────────────────────────┐
+      └────┤ gain_select                  │◄── SENSE (tied to OUT)
+           │ SENSE ─ R ─ MID ─ R ─ REF    │◄── REF
+           │ INN to SENSE or to MID       │◄── GAIN2
+           └──────────────────────────────┘
 ```
 
 ## Results
@@ -64,15 +69,23 @@ The summing stage folds the N-pair drains into pfet_01v8 sources of 20 uA a side
 
 Design notes for each failure met on the way are in doc/notes/, and the review of the plan and of the first cut, with the run that covers each finding, is doc/design_review.rst.
 
+## Gain of two
+
+The select block (cells/gain_select.spice) holds a divider of two equal halves of res_high_po (four segments of 1.41/137 each, 212 kOhm in all at ff_cold) from SENSE to REF, always connected. With GAIN2 low, two lvt transmission gates in series tie INN to SENSE. With GAIN2 high they open, the node between them is held at REF so that the outer gate's leakage at 125 C does not reach the tap, and a third gate ties INN to the divider's midpoint. A MIM capacitor across the upper half, switched in with the mode, cancels the pole that the tap's 53 kOhm makes with INN's capacitance (0.6 pF at tt). Without it the mode's phase margin would be 39 to 50 degrees. The mode has rows of our own at every corner with REF at VDD/2 (gate on-resistance, divider total, gain error, bandwidth, phase margin and settling), and the design note is doc/notes/gain_of_two.rst.
+
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | INP | input | Non-inverting input, VSS to VDD |
-| INN | input | Inverting input, tied to OUT for the buffer |
+| SENSE | input | Feedback sense, tied to OUT at the load |
 | OUT | output | Drives 2 pF, and 20 kOhm or more to mid-supply |
+| GAIN2 | input | Static logic level: low for unity gain, high for OUT = REF + 2 (INP - REF) |
+| REF | input | Reference of the gain of two, which carries the divider current (5 uA at most); tie it to mid-supply when unused |
 | IBIAS | input | 5 uA from the chip's reference, sunk into the IP |
 | VDD, VSS | supply | 1.62 V to 1.98 V, and ground |
+
+SENSE is a pin of its own so that the feedback can be taken at the sampling capacitor, and so that the benches can open the loop between OUT and SENSE.
 
 ## Using the repository
 
@@ -91,7 +104,7 @@ Runs too long for CI are make targets whose output is recorded under doc/, failu
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file (bias, input_core, summing, output_stage) and the top level kelrail |
+| cells/ | one block a file (bias, input_core, summing, output_stage, gain_select) and the top level kelrail |
 | layout/ | the gdstk script of the input core and its picture script; the GDS goes to build/layout/ |
 | benches/ | ngspice testbenches, one for each figure family, the operating-point report and its exemption table, and the configuration of the runs outside CI |
 | sizing/ | the gm/ID table builder; tables go to build/gmid/ |
@@ -100,7 +113,3 @@ Runs too long for CI are make targets whose output is recorded under doc/, failu
 | scripts/ | the results table, the datasheet with its error budget and plots, the record writer of the make targets, and the pytest wrapper that CI uses |
 | tests/ | unit tests of our own measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review table, design notes in doc/notes/, the recorded runs, the gm plot, the layout picture, and the generated datasheet with its plots |
-
-## Gain of two (not built yet)
-
-A later mode adds a divider of two equal res_high_po resistors from OUT to a reference pin REF, always connected, with a total of 200 kOhm or more. A static pin GAIN2 selects, through transmission gates of 3 kOhm or less at ss_cold, whether INN is tied to OUT or to the divider's midpoint. INN then sees the divider's parallel resistance (50 kOhm for 100 k + 100 k) with about 0.5 pF of input capacitance, a pole near 6 MHz that would leave about 43 degrees of phase margin. A cap_mim_m3_1 capacitor about equal to INN's capacitance is therefore placed across the OUT-to-midpoint resistor, which cancels that pole, and the mode gets its own phase-margin row of 55 degrees or more at every corner, beside its gain-error and bandwidth rows.
