@@ -18,12 +18,13 @@ vgain2 gain2 0 0
 eref ref 0 vdd 0 0.5
 cl out 0 2p
 
-* DC servo: an ideal bench amplifier, limited to 1 V about the input, drives SENSE
+* DC servo: an ideal bench amplifier, limited to 0.1 V about the input, drives SENSE
 * until OUT sits at VDD/2. Without the limit, some samples near the top rail fail
-* to find an operating point. A gain of 100 leaves OUT within vos/100 of
+* to find an operating point, and with 1 V the sweep at CM 0.12 V found a false
+* solution with SENSE 0.58 V below ground. A gain of 100 leaves OUT within vos/100 of
 * mid-supply; a higher gain stalls the operating point of a 90 dB buffer.
 vmid mid 0 {vdd/2}
-bservo sense 0 v=v(src)+tanh(1e2*(v(out)-v(mid)))
+bservo sense 0 v=v(src)+0.1*tanh(1e3*(v(out)-v(mid)))
 
 .control
 set num_threads=1
