@@ -82,14 +82,17 @@ def from_run(config_name, name, config, values=None):
             continue
         pick = pick_worst(rows, spec)
         print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | {float(pick['value']):.4g} "
-              f"| {pick['unit']} | {pick['where']} | {netlist_text(pick['netlist'], drawn)} | {run} |")
+              f"| {pick['unit']} | {pick['where']} | {netlist_text(pick['netlist'], drawn, spec.get('figure', ''))} | {run} |")
     return 0
 
 
-def netlist_text(label, drawn):
+def netlist_text(label, drawn, figure=""):
     """signoff calls a run schematic while any block is one, so name the blocks simulated from their layout."""
     if label == "schematic" and drawn:
-        return f"{', '.join(drawn)} extracted, other blocks schematic"
+        blocks = f"{', '.join(drawn)} extracted, other blocks schematic"
+        if figure.startswith("model."):
+            return f"Verilog-A model fitted from {blocks}"
+        return blocks
     return label
 
 
@@ -104,7 +107,7 @@ def limit_text(spec):
         return f">= {spec['min']:g}"
     if "max" in spec:
         return f"<= {spec['max']:g}"
-    return ""
+    return "none, recorded only"
 
 
 def pick_worst(rows, spec):

@@ -73,3 +73,13 @@ def test_whole_run_names_the_drawn_blocks(capsys):
     settle = next(line for line in out.splitlines() if line.startswith("| settle |"))
     assert "input_core extracted, other blocks schematic" in gain
     assert "| extracted |" in settle
+
+
+def test_model_rows_name_the_model():
+    assert results_table.netlist_text("schematic", ["input_core"], "model.ugf_mhz").startswith("Verilog-A model fitted from")
+    assert results_table.netlist_text("schematic", ["input_core"], "ac_loop.ugf_mhz") == \
+        "input_core extracted, other blocks schematic"
+
+
+def test_row_without_limit_says_so():
+    assert results_table.limit_text({"figure": "noise.noise_uv", "stretch": True}) == "none, recorded only"

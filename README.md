@@ -24,36 +24,56 @@ kelrail is a rail-to-rail-input buffer amplifier IP for SKY130 sensor chips. It 
 
 ## Results
 
-The table gives each row's worst figure over the five corners (tt; ss_cold and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C) from the last whole CI run, `.ci/run` on a clean clone, whose `signoff run signoff/kelrail.toml` ended SIGNOFF OPEN. `python3 scripts/results_table.py --from-run` printed it from that run's values. Every row simulated the input core from its extracted layout, with the other three blocks as schematics. signoff's own table calls these figures "met on the schematic", because three of the four blocks are schematics, and its log names them. The rows below the specification's (op_saturation, slew, vref_step and vref_ripple) are our own.
+The table gives each row's worst figure over the five corners (tt; ss_cold and ss_hot at 1.62 V; ff_cold and ff_hot at 1.98 V; -40 C and 125 C) from the release run, `signoff run signoff/kelrail.toml --release` on commit 28ed75c, which `python3 scripts/results_table.py --from-run` printed from that run's values. Every row simulated the input core from its extracted layout, with the other four blocks as schematics, and the two model rows ran the Verilog-A model, fitted from those same netlists at each corner, beside the transistors. signoff's own table calls these figures "met on the schematic", because four of the five blocks are schematics, and its log names them. The rows from op_saturation down are our own. cmrr and psrr are the specification's stretch rows, and noise, noise_gain2 and settle_error are recorded for the error budget and gate nothing.
 
 | Row | Figure | Limit | Worst | Unit | Where | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | gm_flat | gm_sweep.gm_dev_pct | <= 15 | 7.48 | % | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| gain | ac_open.gain_db | >= 70 | 71.5 | dB | ff_hot cmgap=0.1 cmside=-1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| ugf | ac_loop.ugf_mhz | >= 5 | 5.656 | MHz | ss_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| pm | ac_loop.pm_deg | >= 55 | 67.68 | deg | ff_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| settle | step.settle_us | <= 1.5 | 0.7035 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain | ac_open.gain_db | >= 70 | 71.17 | dB | ff_hot cmgap=0.1 cmside=-1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| ugf | ac_loop.ugf_mhz | >= 5 | 5.589 | MHz | ss_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| pm | ac_loop.pm_deg | >= 55 | 67.67 | deg | ff_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| settle | step.settle_us | <= 1.5 | 0.704 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 | offset_mid | offset.vos_mv | -9 to 9 | -7.042 | mV | ff_cold cmside=0, 3sigma of 30 samples | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| offset_rail | offset.vos_mv | -12 to 12 | -7.329 | mV | ss_cold cmgap=0 cmside=-1, 3sigma of 30 samples | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| swing_high | swing.gap_high_mv | <= 150 | 5.362 | mV | ss_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| swing_low | swing.gap_low_mv | <= 150 | 4.308 | mV | ff_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| offset_rail | offset.vos_mv | -12 to 12 | -7.328 | mV | ss_cold cmgap=0 cmside=-1, 3sigma of 30 samples | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| swing_high | swing.gap_high_mv | <= 150 | 5.68 | mV | ss_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| swing_low | swing.gap_low_mv | <= 150 | 4.503 | mV | ff_hot vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 | iq | iq.iq_ua | <= 300 | 178.7 | uA | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| cmrr | cmrr.cmrr_db | >= 70 | 93.83 | dB | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| psrr | psrr.psrr_db | >= 55 | 60.15 | dB | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| track_tt | track.err_mv | <= 3 | 0.6394 | mV | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| track | track.err_mv | <= 5 | 0.8358 | mV | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| stability | stability.pm_min_deg | >= 55 | 62.34 | deg | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| cmrr | cmrr.cmrr_db | >= 70 | 93.12 | dB | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| psrr | psrr.psrr_db | >= 55 | 60.35 | dB | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| track_tt | track.err_mv | <= 3 | 0.6347 | mV | tt | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| track | track.err_mv | <= 5 | 1.093 | mV | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| stability | stability.pm_min_deg | >= 55 | 61.53 | deg | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 | startup | startup.startup_us | <= 5 | 0.2055 | us | ss_hot cmgap=0.1 cmside=1 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| model_agree | model.ugf_err_pct | <= 15 | no value | % | | | signoff run signoff/kelrail.toml |
-| model_ugf | model.ugf_mhz | >= 5 | no value | MHz | | | signoff run signoff/kelrail.toml |
+| model_agree | model.ugf_err_pct | <= 15 | 3.164 | % | ff_hot | Verilog-A model fitted from input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| model_ugf | model.ugf_mhz | >= 5 | 7.562 | MHz | ss_hot | Verilog-A model fitted from input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 | op_saturation | op.sat_margin_mv | >= 20 | 31.5 | mV | ff_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| slew | slew.slew_min_vus | >= 4 | 2.351 | V/us | ff_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
-| vref_step | vref_step.recover_us | <= 5 | 1.014 | us | ss_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| slew | slew.slew_min_vus | >= 4 | 2.349 | V/us | ff_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| vref_step | vref_step.recover_us | <= 5 | 1.013 | us | ss_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 | vref_ripple | vref_ripple.window_mv | <= 40 | 19.8 | mV | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| noise_resistor | noise.res_noise_ratio | 0.9 to 1.1 | 1 |  | ff_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| noise | noise.noise_uv | none, recorded only | 1183 | uV | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| noise_gain2 | noise.noise_gain2_uv | none, recorded only | 1117 | uV | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| settle_error | step.err_1us_mv | none, recorded only | 0.03974 | mV | tt vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_switch | g2_parts.ron_max_kohm | <= 3 | 2.591 | kOhm | ss_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_divider | g2_parts.divider_kohm | >= 200 | 212.6 | kOhm | ff_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_error | g2_loop.gain_err_pct | <= 0.063 | 0.0127 | % | ff_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_bandwidth | g2_loop.bw_min_mhz | >= 2.5 | 3.091 | MHz | ss_hot | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_pm | g2_loop.pm_min_deg | >= 55 | 80.31 | deg | ff_cold | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
+| gain2_settle | g2_step.settle_us | <= 1.5 | 1.048 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | signoff run signoff/kelrail.toml |
 
-Three rows are open, and `signoff/pending` gives each one's reason. Our own slew row misses at four corners (2.35 V/us at ff_cold), because the switch takes the P tail on a rising edge before the square-root loop has raised the N tail. Three attempts are recorded in doc/notes/slew_rising_edge.rst. The two model rows wait for the Verilog-A model. The pending list also keeps two of the output-stage design rules that are not met: the first stage's 64 dB at CM 0.1 V (54 dB to 63.5 dB) and A2 sourcing 20 kOhm at VDD - 0.1 V (0.94 at ff_hot). It also records a rail-to-rail excursion of OUT on a fast falling step, which the settle row does not catch.
+The release run printed, as its verdict lines:
 
-The same CI run signed off the drawn core: `signoff run signoff/input_core.toml` ended SIGNOFF PASS, with gm_flat on the extraction at 5.64% (tt), 7.03% (ss_cold), 7.48% (ss_hot), 7.30% (ff_cold) and 6.97% (ff_hot), and both planted faults caught. Over 30 mismatch seeds at tt, gm_flat on the drawn core is 7.8% on average and 13.4% at mean plus 3 sigma (doc/gm_mismatch.rst, made on the cells before the replica bypass went into the summing stage). The whole CI run took 1,570 s (26 minutes) on 8 cores: 219 unit tests in 38 s, 12.1 minutes for the input core (its gm sweep at five corners, then the two faults), and 13.3 minutes for the buffer's rows. The run before it, one commit of documents and pending rows earlier, gave the same table and took 1,677 s.
+    PASS  lock         2 of 2 items passed, 0 s
+    OPEN  spec         26 of 27 items passed, 929 s
+            fail slew: 2.34945 V/us (at least 4) at ff_cold vdd=1.62; 5 values from 2.3495 to 4.8886, 4 outside [open: ...]
+    PASS  faults       1 of 1 items passed, 46 s
+    SIGNOFF OPEN kelrail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+It took 16.3 minutes on 8 cores. So the release is not signed off. Every row of the specification and every locked row is met at every corner, the Verilog-A model agrees with the transistors within 3.2% and keeps 7.56 MHz at its slowest corner, and the planted capacitor fault (one Miller capacitor doubled) takes model_ugf under 5 MHz. Our own slew row misses at four corners (2.35 V/us at ff_cold against 4 V/us), because the switch takes the P tail on a rising edge before the square-root loop has raised the N tail. It stands as out of reach, with its three attempts recorded in doc/attempts/ and the analysis in doc/notes/slew_rising_edge.rst. An earlier release run on commit 71d1d3f had listed the attempts by description instead of by file, which signoff refused, and it printed SIGNOFF FAIL for that alone. Its figures were the same except for cmrr, whose servo then found a false DC solution at one CM (mended in commit 28ed75c).
+
+signoff/pending also keeps what no row catches: two of the output-stage design rules (the first stage's 64 dB at CM 0.1 V, and A2 sourcing 20 kOhm at VDD - 0.1 V), the rail-to-rail excursion of OUT on a fast falling step, whose cause is now known (doc/notes/falling_edge_glitch.rst), and the loop decks' single voltage injection, which reads a false resonance near 100 MHz as SENSE is loaded more (doc/notes/sense_load_loop_decks.rst).
+
+The drawn core was signed off on its own by `signoff run signoff/input_core.toml` (SIGNOFF PASS, commit 9d04103, whose input files are unchanged since, 19.4 minutes with 5 cores while other runs shared the machine): zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, gm_flat on the extraction at every corner (7.48% worst, at ss_hot), and both planted faults caught. Over 30 mismatch seeds at tt, gm_flat on the drawn core is 7.8% on average and 13.4% at mean plus 3 sigma (doc/gm_mismatch.rst, made on the cells before the replica bypass went into the summing stage). The datasheet, doc/datasheet.md, was generated by `make datasheet` from these two runs.
 
 ![Input core layout](doc/input_core_layout.png)
 
