@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import datasheet_plots  # noqa: E402
 import error_budget  # noqa: E402
 from results_table import limit_text, pick_worst  # noqa: E402
-from run_values import Run, RunError, changed_inputs, load_config, tree_state  # noqa: E402
+from run_values import Run, RunError, add_run_arguments, changed_inputs, load_config, tree_state  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STATUS = {"pass": "met", "fail": "missed", "error": "no value"}
@@ -242,12 +242,9 @@ def name_bench(name):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff"),
-                        help="the folder that `signoff run` writes into (build/signoff)")
+    add_run_arguments(parser, "figures and waveforms")
     parser.add_argument("--config", action="append", default=None,
                         help="configurations whose rows go in the table (default: kelrail and input_core)")
-    parser.add_argument("--sim", action="append", default=[], metavar="BENCH",
-                        help="take this kelrail bench's figures and waveforms from its `signoff sim` folder")
     parser.add_argument("-o", "--output", default=str(ROOT / "doc" / "datasheet.md"))
     arguments = parser.parse_args()
     configs = arguments.config or [str(ROOT / "signoff" / "kelrail.toml"), str(ROOT / "signoff" / "input_core.toml")]

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_values import Run, RunError, bench_runs, load_config  # noqa: E402
+from run_values import Run, RunError, add_run_arguments, bench_runs, load_config  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZE = (7, 4.8)
@@ -250,11 +250,8 @@ def draw_all(run, folder, netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff"),
-                        help="the folder that `signoff run` writes into (build/signoff)")
+    add_run_arguments(parser, "waveforms")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "kelrail.toml"))
-    parser.add_argument("--sim", action="append", default=[], metavar="BENCH",
-                        help="take this bench's waveforms from its `signoff sim` folder beside the run")
     parser.add_argument("-o", "--output", default=str(ROOT / "doc"), help="folder for the PNG files")
     parser.add_argument("--netlist", default="input core extracted, other blocks schematic")
     arguments = parser.parse_args()

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_values import Run, RunError, load_config, rows_with_figure, values_of  # noqa: E402
+from run_values import Run, RunError, add_run_arguments, load_config, rows_with_figure, values_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -146,11 +146,8 @@ def markdown(result, config):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff"),
-                        help="the folder that `signoff run` writes into (build/signoff)")
+    add_run_arguments(parser, "values")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "kelrail.toml"))
-    parser.add_argument("--sim", action="append", default=[], metavar="BENCH",
-                        help="take this bench's values from its `signoff sim` folder beside the run")
     arguments = parser.parse_args()
     try:
         config = load_config(arguments.config)

@@ -47,7 +47,7 @@ def main():
         for row_name, rows in worst.items():
             spec = limits.get(row_name, {})
             pick = pick_worst(rows, spec)
-            print(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec)} | {float(pick['value']):.4g} "
+            print(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec) or 'none, recorded only'} | {float(pick['value']):.4g} "
                   f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {command(arguments, bench)} |")
     if failed:
         sys.exit(f"results: no figures from {', '.join(failed)}")
@@ -78,10 +78,10 @@ def from_run(config_name, name, config, values=None):
     for row_name, spec in limits.items():
         rows = found.get(row_name)
         if not rows:
-            print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | no value | {spec.get('unit', '')} | | | {run} |")
+            print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec) or 'none, recorded only'} | no value | {spec.get('unit', '')} | | | {run} |")
             continue
         pick = pick_worst(rows, spec)
-        print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec)} | {float(pick['value']):.4g} "
+        print(f"| {row_name} | {spec.get('figure', '')} | {limit_text(spec) or 'none, recorded only'} | {float(pick['value']):.4g} "
               f"| {pick['unit']} | {pick['where']} | {netlist_text(pick['netlist'], drawn, spec.get('figure', ''))} | {run} |")
     return 0
 
@@ -107,7 +107,7 @@ def limit_text(spec):
         return f">= {spec['min']:g}"
     if "max" in spec:
         return f"<= {spec['max']:g}"
-    return "none, recorded only"
+    return ""
 
 
 def pick_worst(rows, spec):

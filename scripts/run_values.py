@@ -8,6 +8,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -209,3 +210,11 @@ class Run:
     def commands(self):
         used = [self.own] + list(self.sources.values())
         return [f"`{source['command']}` of {source['date']}" for source in used]
+
+
+def add_run_arguments(parser, taken):
+    """The run folder and the --sim option that every script of the datasheet reads."""
+    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff"),
+                        help="the folder that `signoff run` writes into (build/signoff)")
+    parser.add_argument("--sim", action="append", default=[], metavar="BENCH",
+                        help=f"take this bench's {taken} from its `signoff sim` folder beside the run")

@@ -81,5 +81,5 @@ def test_model_rows_name_the_model():
         "input_core extracted, other blocks schematic"
 
 
-def test_row_without_limit_says_so():
-    assert results_table.limit_text({"figure": "noise.noise_uv", "stretch": True}) == "none, recorded only"
+def test_row_without_limit_has_no_limit_text():
+    assert results_table.limit_text({"figure": "noise.noise_uv", "stretch": True}) == ""
