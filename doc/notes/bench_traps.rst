@@ -109,3 +109,25 @@ The whole new sweep at tt took 2.0 minutes and printed the same figures as the
 last run of the old deck on the same cells, to the last digit (gm_flat 5.64%,
 gm 128.0 uS to 138.9 uS, N tail 0.36 nA at CM 0.1 V). Both were run by hand on
 the deck that ``signoff sim signoff/kelrail.toml gm_sweep --corner tt`` writes.
+
+False DC solution in the CMRR servo
+-----------------------------------
+
+After the select block went in, the CMRR bench gave no figure at tt: its DC
+sweep found, at CM 0.12 V alone, a solution with OUT 8.9 mV from mid-supply and
+SENSE 0.46 V below ground, so the offset there read 685 mV. The servo is an ideal
+source that could move SENSE up to 1 V from the input, far enough to forward-bias
+the select gates' junctions and hold a second equilibrium that the real buffer,
+whose SENSE is OUT, never reaches. The servo's range is now 0.1 V with the same
+gain of 100, and the bench reads 93.1 dB at tt
+(``signoff sim signoff/kelrail.toml cmrr --corner tt``).
+
+Attempts listed as out of reach
+-------------------------------
+
+The first release run (``signoff run signoff/kelrail.toml --release`` on commit
+71d1d3f) ended SIGNOFF FAIL because the slew row's ``out_of_reach`` listed its
+three attempts as sentences. signoff reads each entry as the path of a record
+file. The attempts are now files in doc/attempts/, and the next release run
+ended SIGNOFF OPEN with the slew row out of reach.
+

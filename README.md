@@ -93,7 +93,7 @@ Design notes for each failure met on the way are in doc/notes/, and the review o
 
 ## Gain of two
 
-The select block (cells/gain_select.spice) holds a divider of two equal halves of res_high_po (four segments of 1.41/137 each, 212 kOhm in all at ff_cold) from SENSE to REF, always connected. With GAIN2 low, two lvt transmission gates in series tie INN to SENSE. With GAIN2 high they open, the node between them is held at REF so that the outer gate's leakage at 125 C does not reach the tap, and a third gate ties INN to the divider's midpoint. A MIM capacitor across the upper half, switched in with the mode, cancels the pole that the tap's 53 kOhm makes with INN's capacitance (0.6 pF at tt). Without it the mode's phase margin would be 39 to 50 degrees. The mode has rows of our own at every corner with REF at VDD/2 (gate on-resistance, divider total, gain error, bandwidth, phase margin and settling), and the design note is doc/notes/gain_of_two.rst.
+The select block (cells/gain_select.spice) holds a divider of two equal halves of res_high_po (four segments of 1.41/137 each, 212 kOhm in all at ff_cold) from SENSE to REF, always connected. With GAIN2 low, two lvt transmission gates in series tie INN to SENSE. With GAIN2 high they open, the node between them is held at REF so that the outer gate's leakage at 125 C does not reach the tap, and a third gate ties INN to the divider's midpoint. A MIM capacitor across the upper half, switched in with the mode, cancels the pole that the tap's 53 kOhm makes with INN's capacitance. The tap's capacitance (0.61 pF at tt) and the 39 to 50 degrees of phase margin that the mode would have without the capacitor come from hand runs of the g2_loop deck, recorded in the design note, doc/notes/gain_of_two.rst. The mode has rows of our own at every corner with REF at VDD/2 (gate on-resistance, divider total, gain error, bandwidth, phase margin and settling), whose worst figures in the release run are in the table above; the 212 kOhm divider total is one of them.
 
 ## Ports
 
