@@ -1,19 +1,37 @@
 # kelrail build and checks
 
-PYTHON ?= python3
-# KLayout's Python, for the layout picture
-PYTHON_EXE ?= python3
+# Python environment
+# Every Python step, and every `python3` that signoff starts for a bench, runs in build/venv, made from
+# requirements.txt on the Debian interpreter. Nothing is written under HOME.
+BASE_PYTHON ?= /usr/bin/python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+VENV_STAMP := $(VENV)/requirements.txt
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+# KLayout's Python, for the layout picture; the machine sets it
+PYTHON_EXE ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables layout model layout-plot results test unit signoff plots datasheet startup-long gm-mismatch crossings loop-steps thd clean
 
 all: tables layout model results
 
-tables:
+# the copy of requirements.txt inside the venv marks it as made from that file
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --requirement requirements.txt
+	cp requirements.txt $@
+
+tables: $(VENV_STAMP)
 	$(PYTHON) sizing/gmid.py build
 
 # the script takes a second, so it runs every time
-layout:
+layout: $(VENV_STAMP)
 	$(PYTHON) layout/input_core.py -o build/layout/input_core.gds
 
 # the Verilog-A model, which every sign-off run loads; OpenVAF takes a second, so it runs every time
@@ -22,6 +40,7 @@ model:
 	openvaf model/kelrail.va -o build/kelrail.osdi
 
 layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name KLayout's Python, the one with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/input_core.gds -o doc/input_core_layout.png
 
 results: layout model
@@ -29,10 +48,10 @@ results: layout model
 
 test: unit layout model signoff
 
-unit:
+unit: $(VENV_STAMP)
 	$(PYTHON) scripts/run_pytest.py tests
 
-signoff:
+signoff: $(VENV_STAMP)
 	@echo "Pending (signoff/pending):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
@@ -41,7 +60,7 @@ plots: layout
 	$(PYTHON) benches/plot_gm_sweep.py build/signoff/kelrail.sim.gm_sweep/spec/gm_sweep/tt/gm_sweep.txt -o doc/gm_sweep_tt.png
 
 # doc/datasheet.md and its plots from the last whole `signoff run` of both configurations
-datasheet:
+datasheet: $(VENV_STAMP)
 	$(PYTHON) scripts/datasheet.py build/signoff -o doc/datasheet.md
 
 # Runs outside CI, recorded under doc/ whatever their outcome
