@@ -9,6 +9,7 @@ met2 bus on top joins the columns, and the port trunks end in labelled pads.
 """
 
 import argparse
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -60,6 +61,9 @@ DEVICES = {
 
 # The well of the P pair has its own tap and its own tie.
 PAIR_WELL = "VDD"
+
+# The GDS carries this stamp instead of the time of writing, so the same drawing always gives the same bytes.
+STAMP = datetime.datetime(1970, 1, 1)
 
 PORTS = ["INP", "INN", "VDD", "VSS", "VBP", "VBN", "VREF", "NDP", "NDN", "PDP", "PDN"]
 
@@ -480,7 +484,7 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.output)
+    library.write_gds(args.output, timestamp=STAMP)
     x0, y0 = cell.bounding_box()[0]
     x1, y1 = cell.bounding_box()[1]
     print(f"{args.output}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
