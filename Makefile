@@ -2,7 +2,8 @@
 
 # Python environment
 # Every Python step, and every `python3` that signoff starts for a bench, runs in build/venv, made from
-# requirements.txt on the Debian interpreter. Nothing is written under HOME.
+# requirements.txt on the Debian interpreter. pip keeps no cache and matplotlib keeps its own under build/,
+# so an empty HOME will do.
 BASE_PYTHON ?= /usr/bin/python3
 VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
