@@ -27,30 +27,63 @@ def main():
     if not benches:
         sys.exit(f"results: {arguments.config} names no bench")
 
-    print(f"| Row | Figure | Limit | Worst at {arguments.corner} | Unit | Where | Netlist | Run |")
-    print("|---|---|---|---|---|---|---|---|")
+    limits = row_limits(config)
+    drawn = drawn_cells(config)
+    print(f"| Row | Figure | Limit | Worst at {arguments.corner} | Unit | Where | Netlist | Status | Run |")
+    print("|---|---|---|---|---|---|---|---|---|")
     failed = []
     for bench in benches:
-        run = subprocess.run(
-            ["signoff", "sim", arguments.config, bench, "--corner", arguments.corner],
-            cwd=ROOT, capture_output=True, text=True)
         values = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-        if run.returncode != 0 or not values.exists():
+        values.unlink(missing_ok=True)
+        subprocess.run(["signoff", "sim", arguments.config, bench, "--corner", arguments.corner],
+                       cwd=ROOT, capture_output=True, text=True)
+        lines = bench_lines(bench, values, limits, drawn, command(arguments, bench))
+        if not lines:
+            lines = [f"| - | {bench} | | no result | | | | | {command(arguments, bench)} |"]
+        if any("| no value |" in line or "| no result |" in line for line in lines):
             failed.append(bench)
-            print(f"| - | {bench} | | no result | | | | {command(arguments, bench)} |")
-            continue
-        worst = {}
-        with values.open() as handle:
-            for row in csv.DictReader(handle):
-                worst.setdefault(row["row"], []).append(row)
-        limits = row_limits(config)
-        for row_name, rows in worst.items():
-            spec = limits.get(row_name, {})
-            pick = pick_worst(rows, spec)
-            print(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec) or 'none, recorded only'} | {float(pick['value']):.4g} "
-                  f"| {pick['unit']} | {pick['where']} | {pick['netlist']} | {command(arguments, bench)} |")
+        print("\n".join(lines))
     if failed:
         sys.exit(f"results: no figures from {', '.join(failed)}")
+
+
+def bench_lines(bench, values, limits, drawn, run):
+    """A line for each row that the bench feeds, or no line when it left no value at all. signoff sim
+    also exits non-zero for a row that misses its limit, so the values decide, not the exit code."""
+    found = {}
+    if values.exists():
+        with values.open() as handle:
+            for row in csv.DictReader(handle):
+                found.setdefault(row["row"], []).append(row)
+    if not found:
+        return []
+    fed = [name for name, spec in limits.items() if spec.get("figure", "").split(".")[0] == bench]
+    lines = []
+    for row_name in fed + [name for name in found if name not in fed]:
+        spec = limits.get(row_name, {})
+        if row_name not in found:
+            lines.append(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec) or 'none, recorded only'} "
+                         f"| no value | {spec.get('unit', '')} | | | no value | {run} |")
+            continue
+        pick = pick_worst(found[row_name], spec)
+        value = float(pick["value"])
+        lines.append(f"| {row_name} | {spec.get('figure', bench)} | {limit_text(spec) or 'none, recorded only'} "
+                     f"| {value:.4g} | {pick['unit']} | {pick['where']} "
+                     f"| {netlist_text(pick['netlist'], drawn, spec.get('figure', ''))} | {status(value, spec)} | {run} |")
+    return lines
+
+
+def status(value, spec):
+    if "min" not in spec and "max" not in spec:
+        return "recorded only"
+    met = spec.get("min", value) <= value <= spec.get("max", value)
+    if spec.get("stretch"):
+        return "stretch, met" if met else "stretch, missed"
+    return "met" if met else "missed"
+
+
+def drawn_cells(config):
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
 
 
 def row_limits(config):
@@ -65,7 +98,7 @@ def from_run(config_name, name, config, values=None):
     if not values.exists():
         return f"results: {values} is missing, so `signoff run {config_name}` has not been run"
     limits = row_limits(config)
-    drawn = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    drawn = drawn_cells(config)
     found = {}
     with values.open() as handle:
         for row in csv.DictReader(handle):

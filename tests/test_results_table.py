@@ -83,3 +83,51 @@ def test_model_rows_name_the_model():
 
 def test_row_without_limit_has_no_limit_text():
     assert results_table.limit_text({"figure": "noise.noise_uv", "stretch": True}) == ""
+
+
+# one bench at one corner
+
+LIMITS = {"slew": {"figure": "slew.slew_min_vus", "min": 4, "unit": "V/us"},
+          "noise": {"figure": "noise.noise_uv", "stretch": True, "unit": "uV"},
+          "noise_resistor": {"figure": "noise.res_noise_ratio", "min": 0.9, "max": 1.1}}
+
+
+def sim_values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + text)
+    return path
+
+
+def test_missed_row_is_printed_with_its_figure(tmp_path):
+    values = sim_values(tmp_path, "slew,tt vdd=1.62,2.78,V/us,schematic\n")
+    lines = results_table.bench_lines("slew", values, LIMITS, ["input_core"], "signoff sim")
+    assert len(lines) == 1
+    assert "| 2.78 |" in lines[0] and "| missed |" in lines[0]
+    assert "input_core extracted" in lines[0]
+
+
+@pytest.mark.parametrize("order", [("0.95", "1.2"), ("1.2", "0.95")])
+def test_band_status_in_either_order(tmp_path, order):
+    text = "".join(f"noise_resistor,case{index},{value},,schematic\n" for index, value in enumerate(order))
+    lines = results_table.bench_lines("noise", sim_values(tmp_path, text), LIMITS, [], "signoff sim")
+    resistor = next(line for line in lines if line.startswith("| noise_resistor |"))
+    assert "| 1.2 |" in resistor and "| missed |" in resistor
+
+
+def test_row_of_the_bench_without_value_is_listed(tmp_path):
+    values = sim_values(tmp_path, "noise_resistor,tt,1.0,,schematic\n")
+    lines = results_table.bench_lines("noise", values, LIMITS, [], "signoff sim")
+    noise = next(line for line in lines if line.startswith("| noise |"))
+    assert "| no value |" in noise
+    assert "| met |" in next(line for line in lines if line.startswith("| noise_resistor |"))
+
+
+def test_bench_without_values_gives_nothing(tmp_path):
+    assert results_table.bench_lines("slew", tmp_path / "values.csv", LIMITS, [], "signoff sim") == []
+    assert results_table.bench_lines("slew", sim_values(tmp_path, ""), LIMITS, [], "signoff sim") == []
+
+
+def test_status_of_a_recorded_row():
+    assert results_table.status(1183.0, LIMITS["noise"]) == "recorded only"
+    assert results_table.status(3.0, LIMITS["slew"]) == "missed"
+    assert results_table.status(5.0, LIMITS["slew"]) == "met"
