@@ -20,50 +20,35 @@ cl out 0 2p
 rl out mid 20k
 vmid mid 0 {vdd/2}
 
-* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider
-* load SENSE far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain.
+* loop opened at SENSE by double injection: a series source (SENSE = OUT + vinj) and a
+* current source into OUT, one of them on in each AC run; benches/loop_gain.py combines
+* the two runs, so that SENSE's own load is not read as loop gain.
 * A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too poorly conditioned for the
 * upper decades, and the unwrapped phase jumped by 360 degrees.
 vinj sense out dc 0 ac 1
+iinj 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-set broken = 0
+set wr_singlescale
+set wr_vecnames
+echo "bench ac_loop" > loop_points.txt
 op
+let cmnow = v(src)
+echo "point 0 cm=$&cmnow load=20k" >> loop_points.txt
 let dcerr = abs(v(out)-v(inp))
 if dcerr gt 50m
   echo "ac_loop: OUT sits $&dcerr V away from INP"
-  set broken = 1
+  echo "refused OUT sits $&dcerr V away from INP" >> loop_points.txt
 end
 
+* voltage run, then current run
 ac dec 50 0.1 10g
-let loop = -v(out)/v(sense)
-let loopdb = db(loop)
-let phase = cph(loop)*180/pi
-let startphase = abs(phase[0])
-if startphase gt 90
-  echo "ac_loop: the loop gain starts with the wrong sign"
-  set broken = 1
-end
-
-let crossing = -1
-let phasecross = 0
-meas ac crossing when loopdb=0 fall=last
-if crossing gt 0
-  meas ac phasecross find phase at=crossing
-else
-  echo "ac_loop: the loop gain never falls through 0 dB"
-  set broken = 1
-end
-let ugf = crossing/1e6
-let pm = 180+phasecross
-
-if $broken eq 0
-  echo "ugf_mhz = $&ugf"
-  echo "pm_deg = $&pm"
-end
-
-* loop gain and phase for the datasheet plot
-wrdata ac_loop.txt loopdb phase
+wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 50 0.1 10g
+wrdata loop_0_i.txt v(out) v(sense) i(vinj)
+echo "done" >> loop_points.txt
 .endc
 .end

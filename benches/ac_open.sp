@@ -18,32 +18,34 @@ vgain2 gain2 0 0
 eref ref 0 vdd 0 0.5
 cl out 0 2p
 
-* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider
-* load SENSE far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain.
+* loop opened at SENSE by double injection, as in the ac_loop deck; benches/loop_gain.py
+* combines the two AC runs
 * A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too poorly conditioned for the
 * upper decades, and the unwrapped phase jumped by 360 degrees.
 vinj sense out dc 0 ac 1
+iinj 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-set broken = 0
+set wr_singlescale
+set wr_vecnames
+echo "bench ac_open" > loop_points.txt
 op
+let cmnow = v(src)
+echo "point 0 cm=$&cmnow load=1e12" >> loop_points.txt
 let dcerr = abs(v(out)-v(inp))
 if dcerr gt 50m
   echo "ac_open: OUT sits $&dcerr V away from INP"
-  set broken = 1
+  echo "refused OUT sits $&dcerr V away from INP" >> loop_points.txt
 end
 
+* voltage run, then current run, at 0.1 Hz
 ac lin 1 0.1 0.1
-let loop = -v(out)/v(sense)
-let gain = db(loop)
-if real(loop) le 0
-  echo "ac_open: the loop gain at 0.1 Hz is not positive"
-  set broken = 1
-end
-
-if $broken eq 0
-  echo "gain_db = $&gain"
-end
+wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac lin 1 0.1 0.1
+wrdata loop_0_i.txt v(out) v(sense) i(vinj)
+echo "done" >> loop_points.txt
 .endc
 .end

@@ -20,13 +20,19 @@ cl out 0 2p
 rl out mid {rload}
 vmid mid 0 {vdd/2}
 
-* loop broken by a series source, SENSE = OUT + vinj, as in the unity-gain loop deck;
-* with vinj at 0 V and no AC the loop is closed for the closed-loop response
+* loop opened at SENSE by double injection, as in the unity-gain loop deck; benches/loop_gain.py
+* combines the two AC runs of each point. With both injections off the loop is closed for the
+* closed-loop response.
 vinj sense out dc 0 ac 1
+iinj 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set broken = 0
+echo "bench g2_loop" > loop_points.txt
+set point = 0
 
 * OUT at 0.1 V, VDD/2 and VDD - 0.1 V, so INP = REF + (OUT - REF)/2
 let reference = supply/2
@@ -34,8 +40,6 @@ let high = supply-0.1
 set levels = ( 0.1 $&reference $&high )
 set reference = $&reference
 
-set pmmin = 1000
-set ugfmin = 1000
 set bwmin = 1000
 set errworst = 0
 set errsigned = 0
@@ -53,12 +57,16 @@ foreach load 1e12 20k
     alterparam rload = $load
     reset
 
+    echo "point $point out=$target load=$load" >> loop_points.txt
     op
     set found = "$&out"
     strcmp missing "$found" ""
     if $missing eq 0
       echo "g2_loop: refused, no operating point at OUT $target V, load $load Ohm"
+      echo "refused no operating point at OUT $target V, load $load Ohm" >> loop_points.txt
       set broken = 1
+      let point = $point+1
+      set point = $&point
       break
     end
     let outnow = v(out)
@@ -68,39 +76,22 @@ foreach load 1e12 20k
     let dcerr = abs(v(out)-$target)
     if dcerr gt 50m
       echo "g2_loop: OUT sits at $outnow V against $target V"
+      echo "refused OUT sits at $outnow V against $target V, load $load Ohm" >> loop_points.txt
       set broken = 1
     end
 
-    * loop gain, opened between OUT and SENSE
+    * loop gain, opened between OUT and SENSE: voltage run, then current run
+    alter vinj acmag = 1
+    alter iinj acmag = 0
     ac dec 50 0.1 10g
-    let loop = -v(out)/v(sense)
-    let loopdb = db(loop)
-    let phase = cph(loop)*180/pi
-    let startphase = abs(phase[0])
-    if startphase gt 90
-      echo "g2_loop: the loop gain starts with the wrong sign at OUT $target V"
-      set broken = 1
-    end
-    let crossing = -1
-    let phasecross = 0
-    let tapcross = 0
-    let tapphase = cph(v(xdut.inn)/v(sense))*180/pi
-    meas ac crossing when loopdb=0 fall=last
-    if crossing gt 0
-      meas ac phasecross find phase at=crossing
-      meas ac tapcross find tapphase at=crossing
-    else
-      echo "g2_loop: the loop gain never falls through 0 dB at OUT $target V"
-      set broken = 1
-    end
-    let ugf = crossing/1e6
-    let pm = 180+phasecross
-    set ugf = $&ugf
-    set pm = $&pm
-    set tapcross = $&tapcross
+    wrdata loop_{$point}_v.txt v(out) v(sense) i(vinj) v(xdut.inn)
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 50 0.1 10g
+    wrdata loop_{$point}_i.txt v(out) v(sense) i(vinj)
 
     * closed loop from INP to OUT
-    alter vinj acmag = 0
+    alter iinj acmag = 0
     alter vin acmag = 1
     ac dec 20 1k 1g
     let closed = db(v(out)/v(inp))
@@ -110,19 +101,14 @@ foreach load 1e12 20k
     meas ac bandwidth when closed=edge fall=last
     if bandwidth le 0
       echo "g2_loop: the closed-loop gain never falls 3 dB at OUT $target V"
+      echo "refused the closed-loop gain never falls 3 dB at OUT $target V, load $load Ohm" >> loop_points.txt
       set broken = 1
     end
     let bw = bandwidth/1e6
     let peak = vecmax(closed)-lowgain
     set bw = $&bw
-    echo "g2_loop: OUT $outnow V, INP $inpnow V, load $load Ohm, UGF $ugf MHz, PM $pm deg, tap $tapcross deg at the crossing, bandwidth $bw MHz, peaking $&peak dB"
+    echo "g2_loop: OUT $outnow V, INP $inpnow V, load $load Ohm, bandwidth $bw MHz, peaking $&peak dB"
 
-    if $pm lt $pmmin
-      set pmmin = $pm
-    end
-    if $ugf lt $ugfmin
-      set ugfmin = $ugf
-    end
     strcmp unloaded "$load" "1e12"
     if $unloaded ne 0
       if $bw lt $bwmin
@@ -146,16 +132,17 @@ foreach load 1e12 20k
 
     let index = $index+1
     set index = $&index
+    let point = $point+1
+    set point = $&point
     destroy all
   end
 end
 
 if $broken eq 0
   echo "g2_loop: worst gain error $errsigned %"
-  echo "pm_min_deg = $pmmin"
-  echo "ugf_min_mhz = $ugfmin"
   echo "bw_min_mhz = $bwmin"
   echo "gain_err_pct = $errworst"
 end
+echo "done" >> loop_points.txt
 .endc
 .end

@@ -20,14 +20,18 @@ cl out 0 2p
 rl out mid {rload}
 vmid mid 0 {vdd/2}
 
-* loop broken by a series source, so SENSE = OUT + vinj; the select gate and the divider
-* load SENSE far more lightly than OUT's own impedance, so -v(out)/v(sense) is the loop gain.
+* loop opened at SENSE by double injection, as in the ac_loop deck; benches/loop_gain.py
+* combines the two AC runs of each point
 * A 1e12 H probe left the sparse ordering, chosen at 0.1 Hz, too poorly conditioned for the
 * upper decades, and the unwrapped phase jumped by 360 degrees.
 vinj sense out dc 0 ac 1
+iinj 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "bench stability" > loop_points.txt
 
 * common modes 0.1 V apart from 0.1 V, and VDD - 0.1 V itself
 let top = supply-0.1
@@ -36,67 +40,76 @@ let last = 0.1+0.1*(count-1)
 if top-last gt 1e-6
   let count = count+1
 end
+
+* VDD/2 joins the loop margin's points (0.1 V, VDD/2, VDD - 0.1 V) where it is off the
+* grid, and then counts for no phase margin
+let middle = supply/2
+let steps = (middle-0.1)/0.1
+let total = count
+if abs(steps-floor(steps+0.5)) gt 1e-6
+  let total = count+1
+end
 set count = $&count
+set total = $&total
 set top = $&top
-set pmmin = 1000
-set broken = 0
+set point = 0
 
 * 1e12 Ohm stands for 2 pF alone
 foreach load 1e12 20k
   set index = 0
-  repeat $count
+  repeat $total
     let cmnow = 0.1+0.1*$index
     if cmnow gt $top
       let cmnow = $top
+    end
+    set roles = "pm"
+    if $index ge $count
+      let cmnow = middle
+      set roles = "margin"
+    end
+    let nearest = abs(cmnow-0.1)
+    if abs(cmnow-middle) lt nearest
+      let nearest = abs(cmnow-middle)
+    end
+    if abs(cmnow-$top) lt nearest
+      let nearest = abs(cmnow-$top)
+    end
+    if nearest lt 1e-6
+      if $index lt $count
+        set roles = "pm,margin"
+      end
     end
     set cmnow = $&cmnow
     alterparam cm = $cmnow
     alterparam rload = $load
     reset
+    echo "point $point cm=$cmnow load=$load for=$roles" >> loop_points.txt
 
     op
     let dcerr = abs(v(out)-v(inp))
     set dcerr = $&dcerr
-
-    ac dec 50 0.1 10g
-    let loop = -v(out)/v(sense)
-    let loopdb = db(loop)
-    let phase = cph(loop)*180/pi
-    let startphase = abs(phase[0])
-    set startphase = $&startphase
-    let crossing = -1
-    let phasecross = 0
-    meas ac crossing when loopdb=0 fall=last
-    if crossing gt 0
-      meas ac phasecross find phase at=crossing
-    else
-      echo "stability: the loop gain never falls through 0 dB at CM $cmnow V"
-      set broken = 1
-    end
-    let ugf = crossing/1e6
-    let pm = 180+phasecross
-    set pm = $&pm
-    echo "stability: CM $cmnow V, load $load Ohm, UGF $&ugf MHz, PM $pm deg"
     if $dcerr gt 50m
       echo "stability: OUT sits $dcerr V away from INP at CM $cmnow V"
-      set broken = 1
+      echo "refused OUT sits $dcerr V away from INP at CM $cmnow V, load $load Ohm" >> loop_points.txt
     end
-    if $startphase gt 90
-      echo "stability: the loop gain starts with the wrong sign at CM $cmnow V"
-      set broken = 1
-    end
-    if $pm lt $pmmin
-      set pmmin = $pm
-    end
+
+    * voltage run, then current run
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    ac dec 50 0.1 10g
+    wrdata loop_{$point}_v.txt v(out) v(sense) i(vinj)
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 50 0.1 10g
+    wrdata loop_{$point}_i.txt v(out) v(sense) i(vinj)
 
     let index = $index+1
     set index = $&index
+    let point = $point+1
+    set point = $&point
     destroy all
   end
 end
-
-if $broken eq 0
-  echo "pm_min_deg = $pmmin"
-end
+echo "done" >> loop_points.txt
 .endc
 .end

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -20,7 +21,8 @@ FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (\S+)\s*$")
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b")
 DECKS = ["ac_open", "ac_loop", "stability", "step", "offset", "cmrr", "psrr", "swing", "iq", "track", "startup", "slew"]
 FIGURES = {
-    "ac_open": ["gain_db"], "ac_loop": ["ugf_mhz", "pm_deg"], "stability": ["pm_min_deg"], "step": ["settle_us"],
+    "ac_open": ["gain_db"], "ac_loop": ["ugf_mhz", "pm_deg"], "stability": ["pm_min_deg", "loop_margin_db"],
+    "step": ["settle_us"],
     "offset": ["vos_mv"], "cmrr": ["cmrr_db"], "psrr": ["psrr_db"], "swing": ["gap_high_mv", "gap_low_mv"],
     "iq": ["iq_ua"], "track": ["err_mv"], "startup": ["startup_us"], "slew": ["slew_min_vus"],
 }
@@ -31,11 +33,15 @@ PASSES = {
     "cmrr_db": lambda value: value >= 70, "psrr_db": lambda value: value >= 55, "gap_high_mv": lambda value: value <= 150,
     "gap_low_mv": lambda value: value <= 150, "iq_ua": lambda value: 0 < value <= 300, "err_mv": lambda value: value <= 3,
     "startup_us": lambda value: value <= 5, "slew_min_vus": lambda value: value >= 4,
+    "loop_margin_db": lambda value: value <= -10,
 }
 # signoff runs ngspice with these, so the tests do too
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 LOAD_F = 2e-12
 LEAK = 1e-4
+# the posts that signoff runs after a deck, from its configuration
+POSTS = {bench["name"]: bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "kelrail.toml").read_text())["bench"]
+         if "post" in bench}
 
 
 # stand-in parameters
@@ -178,10 +184,18 @@ class Buffer:
 # running a deck
 
 class Run:
-    def __init__(self, deck, done):
+    """A deck's run and, where signoff runs a post after the deck, the post's. A post that exits non-zero
+    voids the run's figures, as under signoff."""
+
+    def __init__(self, deck, done, post=None):
         self.deck, self.stdout, self.returncode = deck, done.stdout + done.stderr, done.returncode
+        printed = done.stdout
+        if post is not None:
+            self.stdout += post.stdout + post.stderr
+            self.returncode = self.returncode or post.returncode
+            printed = printed + post.stdout if post.returncode == 0 else ""
         self.figures = {}
-        for name, value in FIGURE.findall(done.stdout):
+        for name, value in FIGURE.findall(printed):
             self.figures.setdefault(name, []).append(value)
 
     @property
@@ -198,9 +212,16 @@ class Run:
         return [float(value) if re.fullmatch(r"[-+\d.e]+", value) else math.nan for value in self.figures.get(name, [])]
 
 
+def run_post(deck, folder):
+    """The deck's post as signoff runs it: from the project's root, with SIGNOFF_DIR the run folder."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(["bash", "-e", "-o", "pipefail", "-c", POSTS[deck]], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
 def run_deck(folder, deck, cells=None, keep_kit=False, deck_text=None, blocks=None, **parameters):
     """Run a copy of the deck with cells/kelrail.spice (or the block files named in blocks) replaced, and with
-    the parameters set before and after it."""
+    the parameters set before and after it, then the deck's post if it has one and the deck ran cleanly."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells").mkdir(exist_ok=True)
     (folder / "benches").mkdir(exist_ok=True)
@@ -220,7 +241,10 @@ def run_deck(folder, deck, cells=None, keep_kit=False, deck_text=None, blocks=No
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "init"))
     done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder / "benches", env=environment,
                           capture_output=True, text=True)
-    return Run(deck, done)
+    post = None
+    if deck in POSTS and not Run(deck, done).failed:
+        post = run_post(deck, folder / "benches")
+    return Run(deck, done, post)
 
 
 @pytest.fixture
@@ -297,6 +321,25 @@ def worst_pm(buffer, vdd=1.8):
     return min(found)
 
 
+def crossover_gain(buffer, gm, load=None):
+    """Loop gain in dB where the stand-in's phase, which falls steadily, passes -180 degrees."""
+    low, high = math.log(1e6), math.log(1e10)
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if buffer.loop(math.exp(middle), gm, load)[1] > -180 else (low, middle)
+    return 20 * math.log10(abs(buffer.loop(math.exp(low), gm, load)[0]))
+
+
+def worst_margin(buffer, vdd=1.8):
+    """The stand-in's gain has no peak, so its loop margin is the worst gain at its phase crossover."""
+    found = []
+    for load in (None, 20e3):
+        for cm in (0.1, vdd / 2, vdd - 0.1):
+            _, gm = buffer.follower(cm, load)
+            found.append((crossover_gain(buffer, gm, load), cm, load))
+    return max(found)
+
+
 @pytest.mark.parametrize("changes, where", [
     ({"kgm": 0.2, "kload": 0}, (1.7, None)),
     ({"kgm": -0.2, "kload": 20}, (0.1, 20e3)),
@@ -304,7 +347,24 @@ def worst_pm(buffer, vdd=1.8):
 def test_stability_takes_worst_point(bench, changes, where):
     pm, cm, load = worst_pm(Buffer(**changes))
     assert (round(cm, 3), load) == where
-    assert bench("stability", cells=standin_text(**changes))["pm_min_deg"] == pytest.approx(pm, abs=0.3)
+    margin, cm, load = worst_margin(Buffer(**changes))
+    assert (round(cm, 3), load) == where
+    run = bench("stability", cells=standin_text(**changes))
+    assert run["pm_min_deg"] == pytest.approx(pm, abs=0.3)
+    assert run["loop_margin_db"] == pytest.approx(margin, abs=0.05)
+
+
+def test_stability_adds_vdd_half_to_the_margin_points_off_the_grid(tmp_path):
+    # at 1.62 V, VDD/2 is 0.81 V, off the 0.1 V grid: it joins the loop margin's points and no other figure
+    changes = {"kgm": 0.2, "kload": 0}
+    run = run_deck(tmp_path, "stability", standin_text(**changes), vdd=1.62)
+    assert run["loop_margin_db"] == pytest.approx(worst_margin(Buffer(vdd=1.62, **changes), vdd=1.62)[0], abs=0.05)
+    assert run["pm_min_deg"] == pytest.approx(worst_pm(Buffer(vdd=1.62, **changes), vdd=1.62)[0], abs=0.3)
+    listed = (tmp_path / "benches" / "loop_points.txt").read_text()
+    for load in ("1e12", "20k"):
+        assert f"cm=0.81 load={load} for=margin\n" in listed
+        assert f"cm=0.1 load={load} for=pm,margin\n" in listed and f"cm=1.52 load={load} for=pm,margin\n" in listed
+    assert listed.count("margin\n") == 6 and listed.count("for=pm") == 2 * 16
 
 
 # step settling
