@@ -5,7 +5,8 @@ signoff runs this once a corner with the header and netlist of that corner. The 
 simulates the buffer from its blocks at nine common modes and drives the first stage's output and
 the buffer's output at mid-supply; fit.py turns the results into a .model card. The locked
 ac_loop case (CM VDD/2, 2 pF with 20 kOhm) then runs once on the transistors and once on the
-model, and the command prints the model's UGF and its error against the transistors'.
+model, each in a folder of its own that benches/loop_gain.py reads as signoff's post would, and the
+command prints the model's UGF and its error against the transistors'.
 """
 
 import math
@@ -18,6 +19,10 @@ from pathlib import Path
 import fit
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_gain  # noqa: E402
+
 TOP_CELL = ROOT / "cells" / "kelrail.spice"
 AC_LOOP = ROOT / "benches" / "ac_loop.sp"
 MODEL_FILE = "kelrail_model.spice"
@@ -252,12 +257,23 @@ def loop_deck(header, cells):
     return f"{title}\n.include {header}\n{cells}\n{rest}"
 
 
-def loop_figures(log, deck):
-    found = dict(FIGURE.findall(log))
+def loop_figures(folder, deck):
+    """UGF and phase margin of an ac_loop run, from the two AC runs that it wrote into its folder."""
+    try:
+        lines = loop_gain.report("ac_loop", folder)
+    except loop_gain.LoopError as error:
+        raise BenchError(f"{deck} gave no UGF and phase margin: {error.args[0]}") from None
+    found = dict(FIGURE.findall("\n".join(lines)))
     if set(found) != {"ugf_mhz", "pm_deg"}:
-        lines = [line for line in log.splitlines() if line.startswith("ac_loop:")]
-        raise BenchError(f"{deck} printed no UGF and phase margin: {' '.join(lines) or 'no reason given'}")
+        raise BenchError(f"{deck} gave no UGF and phase margin")
     return float(found["ugf_mhz"]), float(found["pm_deg"])
+
+
+def run_loop(folder, text, deck):
+    """The ac_loop deck in a folder of its own, since its files have fixed names."""
+    folder.mkdir(exist_ok=True)
+    run_ngspice(folder / "ac_loop.sp", text)
+    return loop_figures(folder, deck)
 
 
 def slope_deck(header, card_path, cm, offset):
@@ -352,11 +368,11 @@ def characterise():
                          f"OUT moved {moved.get('moved', float('nan')):.4g} V")
 
     # the locked ac_loop case on both
+    header, netlist_path, card_path = header.resolve(), netlist_path.resolve(), card_path.resolve()
     transistors = loop_deck(header, f".include {netlist_path}\n{top_subcircuit()}")
-    ugf_transistors, pm_transistors = loop_figures(run_ngspice(folder / "loop_transistors.sp", transistors),
-                                                   "the transistors' ac_loop")
-    ugf_model, pm_model = loop_figures(run_ngspice(folder / "loop_model.sp", loop_deck(header, model_wrapper(card_path))),
-                                       "the model's ac_loop")
+    ugf_transistors, pm_transistors = run_loop(folder / "loop_transistors", transistors, "the transistors' ac_loop")
+    ugf_model, pm_model = run_loop(folder / "loop_model", loop_deck(header, model_wrapper(card_path)),
+                                   "the model's ac_loop")
     error = 100 * abs(ugf_model - ugf_transistors) / ugf_transistors
 
     figures = {

@@ -39,9 +39,9 @@ PASSES = {
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 LOAD_F = 2e-12
 LEAK = 1e-4
-# the posts that signoff runs after a deck, from its configuration
+# the loop decks' post, as signoff runs it after each deck; the op report has tests of its own below
 POSTS = {bench["name"]: bench["post"] for bench in tomllib.loads((ROOT / "signoff" / "kelrail.toml").read_text())["bench"]
-         if "post" in bench}
+         if "loop_gain.py" in bench.get("post", "")}
 
 
 # stand-in parameters

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import SPICEINIT, run_deck
+from test_benches import POSTS, SPICEINIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -114,6 +114,10 @@ def peaking_ugf_pm(**changes):
         return true_gain(*peaking_parts(hz, **changes))
     ugf = bisect(lambda hz: abs(loop(hz)) - 1, 1e6, 5e7)
     return ugf, 180 + math.degrees(cmath.phase(loop(ugf)))
+
+
+def test_every_loop_deck_has_its_post():
+    assert POSTS == {name: f"python3 benches/loop_gain.py {name}" for name in ("ac_open", "ac_loop", "stability", "g2_loop")}
 
 
 # the peaking loop
@@ -382,3 +386,44 @@ def test_open_loop_gain_is_the_combined_gain_at_the_lowest_frequency(tmp_path):
     code, found, output = figures(tmp_path, "ac_open")
     assert code == 0, output
     assert found["gain_db"] == pytest.approx(db(true_gain(*peaking_parts(0.1))), rel=1e-5)
+
+
+# gain of two
+
+GAIN2 = {"gm": 1e-3, "r1": 10e6, "c1": 31.8e-12, "rout": 500, "rdiv": 200e3, "cl": 2e-12}
+
+
+def gain2_parts(hz, rl=None):
+    """Forward gain from INP - INN to OUT with SENSE's divider in place, and the loop gain through the tap."""
+    p, s = GAIN2, 2j * math.pi * hz
+    stage = p["gm"] * p["r1"] / (1 + s * p["r1"] * p["c1"])
+    load = 1 / (s * p["cl"] + (1 / rl if rl else 0) + 1 / p["rdiv"])
+    forward = stage * load / (load + p["rout"])
+    return forward, forward / 2
+
+
+def test_gain_of_two_deck_on_a_divider_standin(tmp_path):
+    run = run_deck(tmp_path, "g2_loop", (CASES / "gain2.spice").read_text())
+    found = {}
+    for rl in (None, 20e3):
+        ugf = bisect(lambda hz: abs(gain2_parts(hz, rl)[1]) - 1, 1e5, 1e8)
+        forward, loop = gain2_parts(ugf, rl)
+        low, _ = gain2_parts(1e-3, rl)
+        closed_low = abs(low / (1 + low / 2))
+        bandwidth = bisect(lambda hz: abs(gain2_parts(hz, rl)[0] / (1 + gain2_parts(hz, rl)[1])) / closed_low
+                           - 10 ** (-3 / 20), 1e5, 1e9)
+        error = 100 * abs(closed_low / 2 - 1)
+        found[rl] = (ugf, 180 + math.degrees(cmath.phase(loop)), bandwidth, error)
+    assert run["ugf_min_mhz"] == pytest.approx(min(value[0] for value in found.values()) / 1e6, rel=1e-3)
+    assert run["pm_min_deg"] == pytest.approx(min(value[1] for value in found.values()), abs=0.1)
+    assert run["bw_min_mhz"] == pytest.approx(found[20e3][2] / 1e6, rel=0.01)
+    assert run["gain_err_pct"] == pytest.approx(max(value[3] for value in found.values()), rel=0.01)
+    # the divider loads SENSE, so the current run carries a current of its own
+    assert "tap" in run.stdout and (tmp_path / "benches" / "loop_5_i.txt").is_file()
+
+
+@pytest.mark.parametrize("cells", ["dead.spice", "wrong_ports.spice"])
+def test_gain_of_two_deck_on_a_broken_buffer_passes_nothing(tmp_path, cells):
+    run = run_deck(tmp_path, "g2_loop", (ROOT / "tests" / "cases" / "benches" / cells).read_text())
+    assert run.failed
+    assert not any(run.printed(name) for name in ("pm_min_deg", "ugf_min_mhz", "bw_min_mhz", "gain_err_pct"))

@@ -254,3 +254,24 @@ def test_top_subcircuit_has_the_pins_and_no_includes():
     text = characterise.top_subcircuit()
     assert text.startswith(".subckt kelrail INP SENSE OUT IBIAS VDD VSS GAIN2 REF")
     assert ".include" not in text and text.rstrip().endswith(".ends kelrail")
+
+
+# the loop runs, read as the loop decks' post reads them
+
+def test_loop_figures_come_from_the_double_injection(tmp_path):
+    from test_loop_gain import peaking_parts, peaking_ugf_pm, write_points, write_runs
+    write_runs(tmp_path, "0", peaking_parts)
+    write_points(tmp_path, "ac_loop", [("0", "cm=0.9 load=20k")])
+    ugf, pm = characterise.loop_figures(tmp_path, "the case's ac_loop")
+    expected_ugf, expected_pm = peaking_ugf_pm()
+    assert ugf == pytest.approx(expected_ugf / 1e6, rel=1e-3)
+    assert pm == pytest.approx(expected_pm, abs=0.1)
+    assert (tmp_path / "ac_loop.txt").is_file()
+
+
+def test_loop_figures_refuse_a_point_the_deck_refused(tmp_path):
+    from test_loop_gain import peaking_parts, write_points, write_runs
+    write_runs(tmp_path, "0", peaking_parts)
+    write_points(tmp_path, "ac_loop", [("0", "cm=0.9 load=20k")], refusals=["OUT sits 0.2 V away from INP"])
+    with pytest.raises(characterise.BenchError, match="OUT sits 0.2 V away from INP"):
+        characterise.loop_figures(tmp_path, "the case's ac_loop")

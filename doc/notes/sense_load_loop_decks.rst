@@ -107,3 +107,6 @@ The margin of the reading is no larger than before, so any later change that
 loads SENSE, INN or MID should be checked with the stability deck at ss_cold
 before it is kept. A loop break that does not depend on SENSE's impedance,
 such as the two-injection method above, would remove the trap from the decks.
+
+The loop decks now open the loop by double injection, as described in the note
+Loop decks by double injection.
