@@ -28,12 +28,19 @@ vmid mid 0 {vdd/2}
 vinj sense out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
+* each AC run keeps its operating point, which the checks read, so no op runs on its own
+.option keepopinfo
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "bench ac_loop" > loop_points.txt
-op
+
+* voltage run
+ac dec 50 0.1 10g
+wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+setplot previous
 let cmnow = v(src)
 echo "point 0 cm=$&cmnow load=20k" >> loop_points.txt
 let dcerr = abs(v(out)-v(inp))
@@ -42,9 +49,7 @@ if dcerr gt 50m
   echo "refused OUT sits $&dcerr V away from INP" >> loop_points.txt
 end
 
-* voltage run, then current run
-ac dec 50 0.1 10g
-wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+* current run
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac dec 50 0.1 10g

@@ -25,12 +25,19 @@ cl out 0 2p
 vinj sense out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
+* each AC run keeps its operating point, which the checks read, so no op runs on its own
+.option keepopinfo
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "bench ac_open" > loop_points.txt
-op
+
+* voltage run, at 0.1 Hz
+ac lin 1 0.1 0.1
+wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+setplot previous
 let cmnow = v(src)
 echo "point 0 cm=$&cmnow load=1e12" >> loop_points.txt
 let dcerr = abs(v(out)-v(inp))
@@ -39,9 +46,7 @@ if dcerr gt 50m
   echo "refused OUT sits $&dcerr V away from INP" >> loop_points.txt
 end
 
-* voltage run, then current run, at 0.1 Hz
-ac lin 1 0.1 0.1
-wrdata loop_0_v.txt v(out) v(sense) i(vinj)
+* current run
 alter vinj acmag = 0
 alter iinj acmag = 1
 ac lin 1 0.1 0.1

@@ -27,6 +27,9 @@ vmid mid 0 {vdd/2}
 vinj sense out dc 0 ac 1
 iinj 0 out dc 0 ac 0
 
+* each AC run keeps its operating point, which the checks read, so no op runs on its own
+.option keepopinfo
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -85,7 +88,12 @@ foreach load 1e12 20k
     reset
     echo "point $point cm=$cmnow load=$load for=$roles" >> loop_points.txt
 
-    op
+    * voltage run
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    ac dec 50 0.1 10g
+    wrdata loop_{$point}_v.txt v(out) v(sense) i(vinj)
+    setplot previous
     let dcerr = abs(v(out)-v(inp))
     set dcerr = $&dcerr
     if $dcerr gt 50m
@@ -93,11 +101,7 @@ foreach load 1e12 20k
       echo "refused OUT sits $dcerr V away from INP at CM $cmnow V, load $load Ohm" >> loop_points.txt
     end
 
-    * voltage run, then current run
-    alter vinj acmag = 1
-    alter iinj acmag = 0
-    ac dec 50 0.1 10g
-    wrdata loop_{$point}_v.txt v(out) v(sense) i(vinj)
+    * current run
     alter vinj acmag = 0
     alter iinj acmag = 1
     ac dec 50 0.1 10g
