@@ -93,7 +93,7 @@ def read_run(path):
 # double injection
 
 def combine(voltage_run, current_run, names=("voltage run", "current run")):
-    """T = (Tv Ti - 1)/(Tv + Ti + 2) at each frequency, with Tv, Ti and the voltage run's vectors.
+    """The loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv and Ti at each frequency.
 
     vinj runs from SENSE to OUT and the current source drives 1 A into OUT. ngspice counts i(vinj)
     into SENSE's end of the source, so the current into SENSE's load is -i(vinj) and the rest of the
