@@ -131,3 +131,15 @@ three attempts as sentences. signoff reads each entry as the path of a record
 file. The attempts are now files in doc/attempts/, and the next release run
 ended SIGNOFF OPEN with the slew row out of reach.
 
+
+Results table at one corner and a missed row
+--------------------------------------------
+
+On a fresh clone ``make`` stopped at its last step, the results table at tt,
+with "no figures from slew". scripts/results_table.py took any non-zero exit of
+``signoff sim`` as a bench without a result, but signoff sim also exits 1 when
+a row misses its limit, and the slew row misses at tt (2.78 V/us in that run,
+against 4 V/us). The table now reads the bench's values.csv, which it deletes
+before each run so that an old file cannot stand in. It prints every row that
+the bench feeds with its figure and a status (met, missed, recorded only), and
+it fails only where a row of the bench has no value at all.
