@@ -39,11 +39,26 @@ lfb out inn 1e12
 cin inn inj 1
 vinj inj 0 dc 0 ac 0.5 180
 
+* ngspice starts every AC operating point from scratch, so the nodesets hold these
+* nets at the last solution through the first iterations before Newton runs free
+.param last_inp={cm} last_inn={cm} last_out={cm} last_ibias={cm} last_vbp={cm}
+.param last_vcp={cm} last_vcn={cm} last_vbn={cm} last_vref={cm} last_vabp={cm}
+.param last_vabn={cm} last_ndp={cm} last_ndn={cm} last_pdp={cm} last_pdn={cm}
+.param last_gp={cm} last_gn={cm}
+.nodeset v(inp)={last_inp} v(inn)={last_inn} v(out)={last_out} v(ibias)={last_ibias}
+.nodeset v(vbp)={last_vbp} v(vcp)={last_vcp} v(vcn)={last_vcn} v(vbn)={last_vbn}
+.nodeset v(vref)={last_vref} v(vabp)={last_vabp} v(vabn)={last_vabn}
+.nodeset v(ndp)={last_ndp} v(ndn)={last_ndn} v(pdp)={last_pdp} v(pdn)={last_pdn}
+.nodeset v(gp)={last_gp} v(gn)={last_gn}
+* the AC analysis keeps its operating point as a plot of its own
+.option keepopinfo
+
 .control
 set num_threads=1
 set broken = 0
 
 set frequency = $&frequency
+set held = ( inp inn out ibias vbp vcp vcn vbn vref vabp vabn ndp ndn pdp pdn gp gn )
 
 * common modes 20 mV apart from 0 V to VDD
 let count = floor(supply/0.02+0.5)+1
@@ -52,49 +67,42 @@ let cmv = vector($count)
 let gmv = vector($count)
 let ntv = vector($count)
 let ptv = vector($count)
+let lastv = vector(17)
+let middlev = vector(17)
 
-* as in the offset deck, no source stepping or transient fallback
-optran 1 1 0 0 0 0
+* from mid-supply down to 0 V, then from mid-supply up to VDD, so that no start
+* is taken at a rail, where the output stage saturates
+let middle = floor(count/2)
+let index = middle
+set step = 0
+set renew = 1
 
-* DC values at every point from one sweep, which starts each point from the last;
-* only the AC analysis below solves each operating point again from scratch
-set supply = $&supply
-dc vin 0 $supply 0.02
-let dcpoints = length(v(out))
-if dcpoints ne count
-  echo "gm_sweep: refused, the DC sweep stopped after $&dcpoints of $count points"
-  quit
-end
-let dcfollow = abs(v(out)-v(inp))
-let dcntail = i(vndp)+i(vndn)
-let dcptail = i(vpdp)+i(vpdn)
-set dcplot = $curplot
-strcmp notfirst "$dcplot" "dc1"
-if $notfirst ne 0
-  echo "gm_sweep: refused, the DC sweep left its values in $dcplot, not dc1"
-  quit
-end
-setplot const
-let followv = dc1.dcfollow
-let ntv = dc1.dcntail
-let ptv = dc1.dcptail
-destroy dc1
-
-set index = 0
 repeat $count
-  let cmnow = 0.02*$index
+  let cmnow = 0.02*index
   if cmnow gt supply
     let cmnow = supply
   end
   set cmnow = $&cmnow
+  set at = $&index
+
+  * start from the last solution; the reset that parses the deck again for new
+  * nodesets costs about three AC points, so they are renewed every second point
+  if $renew gt 1
+    set position = 0
+    foreach net $held
+      let value = lastv[$position]
+      alterparam last_$net = $&value
+      let position = $position+1
+      set position = $&position
+    end
+    reset
+    set renew = 0
+  end
   alter vin dc = $cmnow
 
-  let follow = followv[$index]
-  if follow gt 50m
-    echo "gm_sweep: OUT sits $&follow V away from INP at CM $cmnow V"
-    set broken = 1
-  end
-
+  * Newton first, then gmin stepping from scratch where Newton misses (always at
+  * the first point); never source stepping or the transient fallback
+  optran 1 1 0 0 0 0
   ac lin 1 $frequency $frequency
   set found = "$&out"
   strcmp missing "$found" ""
@@ -106,12 +114,54 @@ repeat $count
   let gmnow = real(differential/(v(inp)-v(inn)))
   set gmnow = $&gmnow
 
+  * DC values from the analysis's own operating point
+  setplot previous
+  strcmp notop "$curplot" "op1"
+  if $notop ne 0
+    echo "gm_sweep: refused, the operating point at CM $cmnow V is in $curplot, not op1"
+    quit
+  end
+  let follow = abs(v(out)-v(inp))
+  if follow gt 50m
+    echo "gm_sweep: OUT sits $&follow V away from INP at CM $cmnow V"
+    set broken = 1
+  end
+  let ntail = i(vndp)+i(vndn)
+  let ptail = i(vpdp)+i(vpdn)
+  let solution = vector(17)
+  set position = 0
+  foreach net $held
+    let solution[$position] = v($net)
+    let position = $position+1
+    set position = $&position
+  end
+
   setplot const
-  let cmv[$index] = $cmnow
-  let gmv[$index] = $gmnow
+  let cmv[$at] = $cmnow
+  let gmv[$at] = $gmnow
+  let ntv[$at] = op1.ntail
+  let ptv[$at] = op1.ptail
+  let lastv = op1.solution
   destroy all
-  let index = $index+1
-  set index = $&index
+
+  * next point; the upward leg starts again from mid-supply
+  if $step eq 0
+    let middlev = lastv
+  end
+  if index le middle
+    let index = index-1
+    if index lt 0
+      let index = middle+1
+      let lastv = middlev
+      set renew = 1
+    end
+  else
+    let index = index+1
+  end
+  let step = $step+1
+  set step = $&step
+  let renew = $renew+1
+  set renew = $&renew
 end
 
 * figures

@@ -656,6 +656,17 @@ def test_gm_sweep_catches_a_swapped_folding_current(tmp_path):
     assert "gm_sweep: gm is not positive" in run.stdout
 
 
+def test_gm_sweep_refuses_a_point_without_operating_point(tmp_path):
+    # above CM 1.2 V a node of the core has no solution; the downward leg passes, the upward one stops there
+    blocks = gm_blocks()
+    blocks["input_core"] = blocks["input_core"].replace(
+        ".ends input_core",
+        "rnever never VSS 1k\nbnever VSS never i=u(v(cm,VSS)-1.2)*1m*(v(never,VSS)*v(never,VSS)+1)\n.ends input_core")
+    run = run_deck(tmp_path, "gm_sweep", blocks=blocks)
+    assert not run.printed("gm_dev_pct")
+    assert "gm_sweep: refused, no operating point at CM 1.22 V" in run.stdout
+
+
 @pytest.mark.parametrize("missing", GM_BLOCKS)
 def test_gm_sweep_needs_every_block(tmp_path, missing):
     blocks = gm_blocks()
