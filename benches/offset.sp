@@ -27,6 +27,24 @@ vfb out sense {shift}
 * Newton's starting point at the ports
 .nodeset v(inp)={cm} v(out)={cm} v(sense)={cm-shift}
 
+* ngspice solves the transient's operating point again from scratch, so .ic holds
+* these nets there at the values that op found, in two parts to keep every digit;
+* .ic acts in that operating point alone, never in op
+.param op_inp=0 op_out=0 op_sense=0 op_ibias=0 op_vbp=0 op_vcp=0 op_vcn=0 op_vbn=0
+.param op_vref=0 op_vabp=0 op_vabn=0 op_ndp=0 op_ndn=0 op_pdp=0 op_pdn=0 op_gp=0
+.param op_gn=0
+.param fine_inp=0 fine_out=0 fine_sense=0 fine_ibias=0 fine_vbp=0 fine_vcp=0
+.param fine_vcn=0 fine_vbn=0 fine_vref=0 fine_vabp=0 fine_vabn=0 fine_ndp=0
+.param fine_ndn=0 fine_pdp=0 fine_pdn=0 fine_gp=0 fine_gn=0
+.ic v(inp)={op_inp+fine_inp} v(out)={op_out+fine_out} v(sense)={op_sense+fine_sense}
+.ic v(ibias)={op_ibias+fine_ibias} v(xdut.vbp)={op_vbp+fine_vbp}
+.ic v(xdut.vcp)={op_vcp+fine_vcp} v(xdut.vcn)={op_vcn+fine_vcn}
+.ic v(xdut.vbn)={op_vbn+fine_vbn} v(xdut.vref)={op_vref+fine_vref}
+.ic v(xdut.vabp)={op_vabp+fine_vabp} v(xdut.vabn)={op_vabn+fine_vabn}
+.ic v(xdut.ndp)={op_ndp+fine_ndp} v(xdut.ndn)={op_ndn+fine_ndn}
+.ic v(xdut.pdp)={op_pdp+fine_pdp} v(xdut.pdn)={op_pdn+fine_pdn}
+.ic v(xdut.gp)={op_gp+fine_gp} v(xdut.gn)={op_gn+fine_gn}
+
 .control
 set num_threads=1
 
@@ -48,6 +66,20 @@ echo "offset: CM $&level V, OUT $&v(out) V, SENSE $&v(sense) V, feedback source 
 
 * a true, stable DC point stays put when a transient starts from it; the first
 * steps can kick OUT by tens of microvolts and back, so the end is compared
+foreach net inp out sense ibias
+  let value = v($net)
+  alterparam op_$net = $&value
+  let fine = value - $&value
+  alterparam fine_$net = $&fine
+end
+foreach net vbp vcp vcn vbn vref vabp vabn ndp ndn pdp pdn gp gn
+  let value = v(xdut.$net)
+  alterparam op_$net = $&value
+  let fine = value - $&value
+  alterparam fine_$net = $&fine
+end
+reset
+optran 1 1 0 0 0 0
 tran 2n 2u 0 5n
 let drift = abs(v(out)[length(v(out))-1]-v(out)[0])
 echo "offset: OUT moves $&drift V in 2 us from the operating point"

@@ -59,4 +59,12 @@ c2 n2 vss {c2}
 bout m3 vss v=min(max(v(n2,vss),{gap_low}),v(vdd,vss)-{gap_high})+1e-3*(v(n2,vss)-min(max(v(n2,vss),{gap_low}),v(vdd,vss)-{gap_high}))
 rout m3 m4 {rout}
 vsense m4 out 0
+
+* inner nets of the buffer, which the offset deck holds in its transient's operating point
+rndp ndp vss 1meg
+rndn ndn vss 1meg
+rpdp pdp vss 1meg
+rpdn pdn vss 1meg
+rgp gp vss 1meg
+rgn gn vss 1meg
 .ends kelrail

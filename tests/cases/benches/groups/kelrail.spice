@@ -18,4 +18,19 @@ rright right vss 1k
 
 * output: 1.5 mV input offset, gain 1e4 about mid-supply
 bout out vss v=0.9+1e4*(v(right,left)-1.5m)
+
+* inner nets of the buffer, which the offset deck holds in its transient's operating point
+rvbp vbp vss 1meg
+rvcp vcp vss 1meg
+rvcn vcn vss 1meg
+rvbn vbn vss 1meg
+rvref vref vss 1meg
+rvabp vabp vss 1meg
+rvabn vabn vss 1meg
+rndp ndp vss 1meg
+rndn ndn vss 1meg
+rpdp pdp vss 1meg
+rpdn pdn vss 1meg
+rgp gp vss 1meg
+rgn gn vss 1meg
 .ends kelrail
