@@ -110,6 +110,12 @@ last run of the old deck on the same cells, to the last digit (gm_flat 5.64%,
 gm 128.0 uS to 138.9 uS, N tail 0.36 nA at CM 0.1 V). Both were run by hand on
 the deck that ``signoff sim signoff/kelrail.toml gm_sweep --corner tt`` writes.
 
+On the drawn core that DC sweep was no cheaper than the AC points. Its
+continuation failed at every point, each point was solved again with gmin
+stepping, and a corner still took six minutes or more. The deck now has no DC
+sweep and starts each AC point from the last solution through nodesets (note on
+the speed of the gm sweep).
+
 False DC solution in the CMRR servo
 -----------------------------------
 
