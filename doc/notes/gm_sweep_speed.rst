@@ -134,7 +134,8 @@ Other benches of the buffer
 Each bench below was run at every corner, one run at a time, with
 ``signoff sim signoff/kelrail.toml BENCH --corner CORNER -j 1`` (offset with
 ``--samples 0 --at cmside=-1 --at cmgap=0``, start-up with ``--at cmside=-1
---at cmgap=0.1``), and the table gives the slowest corner. A time includes
+--at cmgap=0.1``), while other runs shared the machine at a load of 1 to 4,
+and the table gives the slowest corner. A time includes
 signoff's own set-up of each run, a few seconds (g2_parts, the shortest, took
 4.7 s in all). The runs a ``signoff run`` count every corner and parameter set
 of the bench's rows, and for the model bench the planted capacitor fault's
