@@ -81,8 +81,9 @@ Fault                                       Result
 
 The whole run took 12 to 14 minutes in CI on 8 cores, 317 s to 375 s for the
 gm sweep at five corners and 399 s to 427 s for the two faults, because gmin stepping at every CM
-point makes a gm sweep about six minutes long on the drawn core (note on bench
-traps).
+point then made a gm sweep about six minutes long on the drawn core (note on bench
+traps). The sweep now starts each point from the last solution and takes about
+a minute a corner (note on the gm sweep's speed).
 
 On the first cut of the other blocks, extraction moved the buffer's UGF by
 under 1% (5.25 MHz extracted against 5.29 MHz on the schematic without wire
