@@ -56,14 +56,11 @@ command that made it.
        and the output pfet's gate sits only 0.23 V to 0.29 V under VDD, which
        drops the top cascode out of saturation and costs about 20 dB of gain.
      - blocker
-     - P-pair well tied to VDD, which is built. The output pfet's half of the
-       fix is not met. The pfet runs in weak inversion so that it stays
-       saturated 0.1 V from VDD, where the gain row is taken, and its gate then
-       sits only about 0.25 V under VDD at ff_hot. That leaves the top
-       cascodes 0.12 V to 0.18 V out of saturation there (see the note on gain
-       at 125 C). Closing both windows
-       needs an architecture change, which is open on the pending list.
-     - gm_sweep at ff_hot from CM = 0; ac_open at ff_hot; op bench at ff_hot.
+     - P-pair well tied to VDD. The output pfet's half was closed later by
+       running the output stage at about 70 uA with regulated top cascodes
+       (finding 12 and the note on gain at 125 C).
+     - gm_flat at ff_hot from CM = 0; gain at every corner; op_saturation at
+       every corner.
    * - 5
      - At gm/ID near 7 the class-AB loop needs about 1.82 V at ss_cold, so Iq
        falls to about 7 uA, the second pole to about 12 MHz, and phase margin
@@ -79,7 +76,8 @@ command that made it.
        15 dB and crossover by about 10%.
      - major
      - ac_open, ac_loop and stability keep the buffer's own DC point and open
-       the loop at AC only. The servo is used only for gm, offset and CMRR.
+       the loop at AC only, by double injection since finding 27. Only the
+       CMRR row keeps a servo at mid-supply.
      - ac_loop and stability at ss_hot and ff_cold with cmside = -1 and 1.
    * - 7
      - A real loop cannot keep every device in strong inversion, since its
@@ -115,8 +113,10 @@ command that made it.
        select gate leakage).
      - Our own rows gain2_switch and gain2_divider (g2_parts), gain2_error,
        gain2_bandwidth and gain2_pm (g2_loop) and gain2_settle (g2_step) at
-       every corner; stability and ac_loop with GAIN2 low at every corner
-       (note on SENSE loading in the unity-gain loop decks).
+       every corner; stability and ac_loop with GAIN2 low at every corner.
+       The loop decks now open the loop by double injection, so the load of
+       the select block on SENSE no longer enters their reading (findings 27
+       and 36).
    * - 10
      - VREF follows VDD, so supply ripple moves the handover past a mid-supply
        input at ss_cold. With about 3.8 mV (sigma) between the N and P pair
@@ -195,8 +195,9 @@ current cells that cover each one.
      - Cause found: the switch takes the P tail before the loop's slow inner
        nodes raise the N tail. Two size changes in the loop were kept, and a
        feed-forward capacitor was tried and dropped (note on the slow rising
-       edge). Our own slew row is still missed, 2.35 V/us at ff_cold in the
-       last CI run, and stays on the pending list.
+       edge). Our own slew row is still missed and stands on the pending
+       list. Finding 30 asks for a structural attempt before it may stand as
+       out of reach.
      - slew at every corner; make loop-steps (doc/loop_steps.rst) plots both
        tails through a fast step across the handover.
    * - 16
@@ -271,9 +272,9 @@ current cells that cover each one.
        sourcing 20 kOhm at OUT = VDD - 0.1 V.
      - major
      - The pfet stays 150/1 and rule 1 is met with current. A2 sourcing
-       20 kOhm at ff_hot is still 0.94, because the class-AB loop cannot turn
-       the output nfet down (note on class-AB sourcing, pending list), but the
-       UGF there holds.
+       20 kOhm at ff_hot is 0.94, because the class-AB loop cannot turn the
+       output nfet down (note on class-AB sourcing). The A2 rule itself was
+       later withdrawn (finding 35), and the UGF there holds.
      - ac_loop at CM VDD - 0.1 V at every corner and at the crossing.
    * - 24
      - A one-shot VREF pre-charge would leave VREF wrong after a supply step,
@@ -289,8 +290,140 @@ current cells that cover each one.
        for the filter.
      - minor
      - Start-up runs end 20 us after the ramp, the long start-up is a make
-       target, and the README records the wall time of the last whole CI run.
-     - CI wall time in the README (1,570 s on 8 cores).
+       target, and doc/bench_runs.rst records the wall time of each whole CI
+       run. The budget is now 20 minutes (finding 29).
+     - CI wall time in doc/bench_runs.rst.
+
+Review of the released buffer and of the plan for the drawn buffer
+------------------------------------------------------------------
+
+The released buffer was read and run again as a designer would read it: its
+netlists, its step, loop and noise plots, the design notes, and a clean clone
+built as a new user would (findings 26 to 31). The plan for drawing the other
+blocks and for the power-down and trim modes then went to a review by hand
+calculation only (findings 32 to 36).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - On the settle row's falling edge (1.3 V to 0.3 V in 10 ns through
+       1 kOhm, 1.62 V) OUT drops to about 0.02 V, swings up near VDD and only
+       then slews down, at every corner, while the settle row still passes.
+       PDN rises, GN follows, the output nfet outruns the Miller capacitors,
+       NDN collapses and the regulated top cascode cuts off until its 1 uA
+       sink recovers.
+     - blocker
+     - Rework of the output path: inner loops with margin of their own, no
+       cascode cut off on an edge, output current bounded by the class-AB
+       control. Not made yet.
+     - Pending entry falling_edge_excursion, to be replaced by our own rows
+       excursion and excursion_gain2 at every corner.
+   * - 27
+     - The single-injection loop decks read the output's impedance peak on
+       SENSE as loop gain near 50 MHz to 90 MHz. By double injection the
+       real loop has a lightly damped pole pair near 15 MHz to 20 MHz at CM
+       VDD - 0.1 V, so its gain where the phase passes -180 degrees is only
+       about 6 dB to 10 dB under unity while the phase margin reads 67
+       degrees. The output noise peaks in the same band, up to about 1.2 mV
+       rms from 1 Hz to 1 GHz against about 50 uV of kT/C.
+     - major
+     - The loop decks open the loop by double injection, combined by
+       benches/loop_gain.py (built). The gain margin and the noise belong to
+       the output path rework.
+     - ac_open, ac_loop, stability and g2_loop through the post, with its
+       known-answer tests in tests/test_loop_gain.py and the side-by-side
+       runs in the note on double injection; our own row loop_margin, on the
+       pending list with its figures; the noise rows are recorded and gate
+       nothing yet.
+   * - 28
+     - On a fresh clone with an empty HOME, ``make`` stopped at the layout
+       step, because only the CI script made a Python environment.
+     - major
+     - The Makefile makes its own environment under build/ from the pinned
+       requirements.txt and runs every Python step in it.
+     - ``make`` and ``make test`` on a fresh clone with an empty HOME
+       (doc/bench_runs.rst).
+   * - 29
+     - CI took up to 28 minutes of its 30, mostly in the gm sweep, which
+       solved every CM point from scratch with gmin stepping and ran again
+       for the loop fault at every corner.
+     - major
+     - Each CM point of the gm sweep starts from the last solution through
+       nodesets (32 s to 66 s a corner on the drawn core, gm_flat within 0.02
+       points of the old deck), and the offset check's transient starts from
+       the operating point that op found.
+     - CI wall time in doc/bench_runs.rst; the side-by-side gm figures in the
+       note on the gm sweep's speed.
+   * - 30
+     - The slew row stood as out of reach after three attempts that changed
+       sizes and added one capacitor, though its cause (the switch takes the
+       P tail before the loop raises the N tail) points at structural fixes.
+     - major
+     - A structural attempt before the row may stand as out of reach again.
+       Not made yet.
+     - Our own slew row at every corner, on the pending list.
+   * - 31
+     - The README read as a run log and the datasheet as a sign-off table,
+       and the datasheet listed the layout as a changed input because the
+       GDS carried its time of writing.
+     - minor
+     - README as a product page with the run history in doc/bench_runs.rst
+       (built), and the GDS written with a fixed timestamp (built). The
+       datasheet in the customary form comes with the drawn macro.
+     - tests/test_layout.py builds the GDS twice and compares the bytes.
+   * - 32
+     - In power-down the gain-of-two divider still joins OUT, through SENSE,
+       to REF, and draws about 3 uA to 4 uA with OUT near a rail, over the
+       planned leakage limit at every corner.
+     - blocker
+     - Open the divider at its REF end in power-down with a switch of
+       100 Ohm or less taken off the lower half.
+     - The power-down mode (not built): its leakage rows at every corner,
+       and gain2_error run again.
+   * - 33
+     - An off buffer on a shared node couples a 1 V step through its Miller
+       capacitor into NDN, which rises about 0.8 V above VDD, and it adds
+       capacitance that takes the active buffer's phase margin at ff_hot to
+       about 51 degrees.
+     - major
+     - Switches at the Miller capacitors' inner plates and at the SENSE-to-INN
+       gate, open in power-down.
+     - The power-down mode (not built): pm, stability and settle of an active
+       buffer with three off buffers on its node, and an off buffer driven
+       through the settle step.
+   * - 34
+     - One trim code found at mid-supply leaves about 2 mV (sigma) at VDD -
+       0.1 V, where only the N pair works, and a fixed trim current drifts
+       about 2 mV at a 3 sigma code up to 125 C.
+     - blocker
+     - A code for each pair, each found at its own rail's CM, with auxiliary
+       pairs on a fixed share of each tail.
+     - The offset trim mode (not built): trimmed offset at three CMs at every
+       corner, and its drift at tt from 27 C to -40 C and 125 C.
+   * - 35
+     - The A2 rule (5 when sourcing 20 kOhm at VDD - 0.1 V) cannot be met by
+       any output pfet: with 0.1 V of VSD at 125 C even an ideal class-AB
+       stage gives 1.1 to 1.7.
+     - major
+     - Rule withdrawn. What it protected is gated by the ugf and pm rows at
+       CM VDD - 0.1 V with 20 kOhm, with the first stage's 64 dB there.
+     - ugf and pm at every corner; make crossings. The pending entry
+       class_ab_sourcing_a2 leaves the list with the output path rework.
+   * - 36
+     - A loop-margin row read as 10 dB under unity at every frequency above
+       the crossing would read about 0 dB at every corner, because the loop
+       gain is continuous through its crossing.
+     - major
+     - The margin is read where the phase passes -180 degrees and at every
+       local maximum above the crossing.
+     - Our own row loop_margin; its known answers in tests/test_loop_gain.py.
 
 Corner runs of the first cut
 ----------------------------
