@@ -1,5 +1,118 @@
+Bench runs
+==========
+
+This page keeps the whole sign-off runs behind the README's figures, the CI
+times, and the figures of single benches that were run by hand on the way.
+
+Sign-off runs and CI times
+--------------------------
+
+The release run of the buffer before the loop decks changed was
+``signoff run signoff/kelrail.toml --release`` on commit 28ed75c. It took
+16.3 minutes on 8 cores and printed, as its verdict lines::
+
+    PASS  lock         2 of 2 items passed, 0 s
+    OPEN  spec         26 of 27 items passed, 929 s
+            fail slew: 2.34945 V/us (at least 4) at ff_cold vdd=1.62; 5 values from 2.3495 to 4.8886, 4 outside [open: ...]
+    PASS  faults       1 of 1 items passed, 46 s
+    SIGNOFF OPEN kelrail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+An earlier release run on commit 71d1d3f had listed the slew row's three
+attempts by description instead of by file, which signoff refused, so it
+printed SIGNOFF FAIL for that alone. Its figures were the same except for
+cmrr, whose servo then found a false DC solution at one CM (mended in commit
+28ed75c, see the note on bench traps).
+
+The drawn core was signed off on its own by
+``signoff run signoff/input_core.toml`` on commit 9d04103 (SIGNOFF PASS, 19.4
+minutes with 5 cores while other runs shared the machine).
+
+The README's figures come from the CI run of commit 217b32e below, the first
+with the loop decks by double injection and the faster gm sweep. Its
+``signoff run signoff/kelrail.toml`` printed, as its verdict lines::
+
+    OPEN  spec         26 of 28 items passed, 1203 s
+            fail slew: 2.34945 V/us (at least 4) at ff_cold vdd=1.62; 5 values from 2.3495 to 4.8886, 4 outside [open: ...]
+            fail loop_margin: -5.47625 dB (at most -10) at ff_hot; 5 values from -10.069 to -5.4763, 4 outside [open: ...]
+    PASS  faults       1 of 1 items passed, 89 s
+    SIGNOFF OPEN kelrail (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+
+and its ``signoff run signoff/input_core.toml`` ended SIGNOFF PASS. The lock
+shows as not applicable there because a clean clone has no shared lock beside
+it; ``signoff lock`` in the working tree passes.
+
+Whole CI runs (``.ci/run`` on a clean clone with an empty HOME, 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - Outcome
+   * - c8ba184, model and gain of two
+     - 1,672 s
+     - passed
+   * - 05096e0
+     - 1,616 s
+     - passed, 283 unit tests, input_core SIGNOFF PASS, kelrail SIGNOFF OPEN
+       with the slew row alone open
+   * - 217b32e, loop decks by double injection, faster gm sweep
+     - 1,527 s
+     - passed, 332 unit tests, input_core SIGNOFF PASS, kelrail SIGNOFF OPEN
+       with slew and loop_margin open
+
+The last run is still over its 20-minute budget. Its parts took 15 s for the
+Python environment, 71 s for the unit tests, the layout and the model, 148 s
+for ``signoff run signoff/input_core.toml`` (the gm sweep at five corners and
+the loop fault in 66 s and 81 s, against 317 s to 427 s before), and 1,293 s
+for ``signoff run signoff/kelrail.toml``, of which 1,203 s in its rows and
+89 s in the capacitor fault. From the start and end times of its run folders,
+the rows took about 8,700 CPU seconds (the model bench not counted), and all
+8 cores were busy for the first 960 s, so the run is bound by CPU, not by the
+order of its runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds
+   * - offset
+     - 750
+     - 5,103
+   * - stability
+     - 5
+     - 1,178
+   * - cmrr
+     - 1
+     - 480, the last run to end
+   * - startup
+     - 30
+     - 353
+   * - g2_loop
+     - 5
+     - 312
+   * - gm_sweep
+     - 5
+     - 273
+   * - the other 14 benches
+     - 86
+     - 1,039
+
+An offset run alone at ff_cold (one sample, CM 0.1 V) took 5.5 s: 3.3 s in
+``op``, where ngspice's dynamic gmin stepping fails and true gmin stepping
+then converges, 0.9 s in the 2 us transient, and the rest in reading the
+netlist twice. In hand runs on that run's deck, neither more Newton iterations
+(itl1 of 300 and 1,000) nor gminsteps of 10 to 50 avoided gmin stepping, and
+the KLU solver saved 0.4 s but moved vos_mv in its sixth digit. The CMRR
+sweep falls back to gmin stepping at every one of its 91 points, and a higher
+itl2 (500) made a slice of it four times slower and moved its offsets in the
+fifth digit. Bringing CI under 20 minutes therefore needs each operating
+point of the offset, stability and CMRR benches started from a near solution,
+as the gm sweep now does, which is not done yet.
+
 Bench figures at tt and ss_cold
-===============================
+-------------------------------
 
 These are the figures of the offset, swing, start-up, operating-point, gm and
 slew benches on the schematic netlists of the four blocks as they stood when
@@ -8,7 +121,7 @@ other corners and the crossings are judged by ``signoff run`` and recorded by
 ``make crossings`` (doc/crossings.rst).
 
 Offset
-------
+~~~~~~
 
 The offset bench reads OUT - INP of the unity-gain buffer at the row's CM. At
 CM 0 and CM VDD a 0.1 V source in the feedback path keeps OUT 0.1 V inside the
@@ -46,7 +159,7 @@ by -5 mV and make it negative at CM 0. The unit test
 tt and reads the shift within 0.1 mV.
 
 Other benches
--------------
+~~~~~~~~~~~~~
 
 =========================  =======  =========
 Figure                     tt       ss_cold
@@ -79,7 +192,7 @@ ss_cold. The slew figure is the rising edge, and the falling edge slews at
 8.76 V/us at tt and 7.67 V/us at ss_cold (the note on the slow rising edge).
 
 Other corners
--------------
+~~~~~~~~~~~~~
 
 The same benches at the three other corners, from
 

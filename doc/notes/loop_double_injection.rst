@@ -264,7 +264,11 @@ move from 71.17 dB to 71.07 dB (gain, ff_hot, CM 0.1 V), from 5.589 MHz to
 ff_hot, CM VDD - 0.1 V), from 61.53 to 59.73 degrees (stability, ff_hot,
 CM 1.8 V with 2 pF alone), from 80.31 to 80.11 degrees (gain2_pm, ff_cold) and
 from 3.025 MHz to 3.029 MHz (the gain-of-two UGF, ss_hot). g2_loop's
-bw_min_mhz and gain_err_pct are unchanged to every printed digit.
+bw_min_mhz and gain_err_pct are unchanged to every printed digit. The model
+bench reads both UGFs through the same post, and in the CI run of commit
+217b32e model_agree moved from 3.16% to 5.36% at ff_hot, where the
+transistors' UGF at VDD/2 rose most (below), and model_ugf from 7.56 MHz to
+7.61 MHz at ss_hot.
 
 Where the readings differ
 -------------------------
