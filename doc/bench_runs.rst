@@ -111,6 +111,13 @@ fifth digit. Bringing CI under 20 minutes therefore needs each operating
 point of the offset, stability and CMRR benches started from a near solution,
 as the gm sweep now does, which is not done yet.
 
+``make`` alone, the README's first command, was run on another clean clone
+of commit 217b32e with an empty HOME (``env HOME=$(mktemp -d) make``). It
+exited 0 after 1,008 s on 8 cores. Most of that time went to the results
+table at tt, which runs every bench once. That table printed every row with
+a value, and two of them as missed: slew (2.781 V/us) and loop_margin
+(-7.369 dB).
+
 Bench figures at tt and ss_cold
 -------------------------------
 
