@@ -99,11 +99,11 @@ Runs too long for CI are make targets whose output is recorded under doc/, failu
 
 ## Design
 
-The P pair (pfet_01v8_lvt, 16 fingers of 30/0.5, 120 um² a device) sits in an n-well tied to VDD. The N pair is nfet_01v8_lvt, 4 fingers of 5/1.5 a side. Both pairs run in weak inversion at 1.62 V, where gm is nearly proportional to current, so the square-root loop was fitted to the pairs' own gm sweep. It keeps IN + IP close to constant with M·Iref = 12.5 uA, M = 2.2 and a standing current of about one Iref (Iref near 5.7 uA). The P tail's current is taken away by a current switch with its gate at VREF. The loop subtracts the switch current from a half-scale replica of the tail that drains through a half-scale replica of the switch, so the replica sits at the real tail's drain voltage. An alternating translinear loop sets the N tail, which is clamped at M·Iref by a shunt.
+The P pair (pfet_01v8_lvt, 16 fingers of 30/0.5, 120 um² a device) sits in an n-well tied to VDD. The N pair is nfet_01v8_lvt, 4 fingers of 5/1.5 a side. Both pairs run in weak inversion at 1.62 V, where gm is nearly proportional to current, so the square-root loop was fitted to the pairs' own gm sweep. It keeps IN + IP close to constant with M·Iref = 12.5 uA, M = 2.2 and a standing current of about one Iref (Iref near 5.7 uA, from the runs in doc/notes/tail_current_weak_inversion.rst). The P tail's current is taken away by a current switch with its gate at VREF. The loop subtracts the switch current from a half-scale replica of the tail that drains through a half-scale replica of the switch, so the replica sits at the real tail's drain voltage. An alternating translinear loop sets the N tail, which is clamped at M·Iref by a shunt.
 
-VREF is made in the bias block as VDD less a switch replica and one saturation voltage, and reaches the switch through a low-pass of triode pfets and a 3.2 pF MIM capacitor. A bypass gate shorts the low-pass whenever VREF leaves a window of about 40 mV either side of its unfiltered node, and only while the bias current is valid. Two comparators watch the window, and a hold node keeps the bypass on for 45 us to 125 us after VREF is back inside, so the filter's own gate capacitance settles before it lets go. The hold node starts discharged, so the same bypass carries VREF up at power-up.
+VREF is made in the bias block as VDD less a switch replica and one saturation voltage, and reaches the switch through a low-pass of triode pfets and a 3.2 pF MIM capacitor. A bypass gate shorts the low-pass whenever VREF leaves a window of about 40 mV either side of its unfiltered node, and only while the bias current is valid. Two comparators watch the window, and a hold node keeps the bypass on for 45 us to 125 us after VREF is back inside, so the filter's own gate capacitance settles before it lets go (runs in doc/notes/vref_bypass.rst). The hold node starts discharged, so the same bypass carries VREF up at power-up.
 
-The summing stage folds the N-pair drains into pfet_01v8 sources of 20 uA a side (8 fingers of 30/4) with lvt cascodes of 160/1. Each top cascode is regulated by a one-transistor booster that holds its folding node one lvt source-gate voltage under VDD, which keeps the first stage's gain at 125 C with a fast pfet. The P-pair drains fold into a cascoded nfet_01v8 mirror (5 fingers of 30/2 a side), which holds the bottom folding nodes near 0.18 V so that the P pair keeps its headroom at CM 0. A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 70 uA in the output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Miller capacitors return from OUT to NDN (1.7 pF) and PDN (0.3 pF), and 1.8 pF bypasses the mirror-side replica pair, which would otherwise put a pole near 30 MHz in the mirrored half of the signal when the N pair works alone near VDD.
+The summing stage folds the N-pair drains into pfet_01v8 sources of 20 uA a side (8 fingers of 30/4) with lvt cascodes of 160/1. Each top cascode is regulated by a one-transistor booster that holds its folding node one lvt source-gate voltage under VDD, which keeps the first stage's gain at 125 C with a fast pfet. The P-pair drains fold into a cascoded nfet_01v8 mirror (5 fingers of 30/2 a side), which holds the bottom folding nodes near 0.18 V so that the P pair keeps its headroom at CM 0 (operating-point runs in doc/notes/gain_at_125c.rst). A floating class-AB pair between GP and GN, biased by replica stacks in the bias block, sets about 70 uA in the output devices (pfet_01v8_lvt 150/1, nfet_01v8_lvt 60/0.5). Miller capacitors return from OUT to NDN (1.7 pF) and PDN (0.3 pF), and 1.8 pF bypasses the mirror-side replica pair, which would otherwise leave a soft node in the mirrored half of the signal and cost phase margin when the N pair works alone near VDD (runs in doc/notes/phase_margin_ff_hot.rst).
 
 The testbenches open the loop between OUT and SENSE by double injection: one AC run with a series voltage source there and one with a shunt current source, combined by benches/loop_gain.py, so that the load on SENSE is not read as loop gain (doc/notes/loop_double_injection.rst).
 
