@@ -60,8 +60,12 @@ Whole CI runs (``.ci/run`` on a clean clone with an empty HOME, 8 cores):
      - 1,527 s
      - passed, 332 unit tests, input_core SIGNOFF PASS, kelrail SIGNOFF OPEN
        with slew and loop_margin open
+   * - 9fc336d, docs and pending reasons only since 217b32e
+     - 1,617 s
+     - passed, the same verdicts, and a results table identical to the
+       one from 217b32e (kelrail rows 1,283 s)
 
-The last run is still over its 20-minute budget. Its parts took 15 s for the
+The run of 217b32e is still over its 20-minute budget. Its parts took 15 s for the
 Python environment, 71 s for the unit tests, the layout and the model, 148 s
 for ``signoff run signoff/input_core.toml`` (the gm sweep at five corners and
 the loop fault in 66 s and 81 s, against 317 s to 427 s before), and 1,293 s
