@@ -122,6 +122,127 @@ table at tt, which runs every bench once. That table printed every row with
 a value, and two of them as missed: slew (2.781 V/us) and loop_margin
 (-7.369 dB).
 
+Conditions of the results
+-------------------------
+
+The iq and psrr benches hold INP at VDD/2, the track bench ramps its
+triangle in 50 us each way, and every bench sinks exactly 5 uA into IBIAS.
+To see how the figures move away from those conditions, copies of five decks
+were run by hand on the tree of commit 85bf7a0, each changed only as listed:
+
+- iq, with INP at a parameter cm
+- psrr, with INP at CM cmgap above VSS or under VDD (cmside -1 or 1), or at
+  VDD/2 (cmside 0), as in ac_loop
+- track, with ramps of 20 us, judged from 10 us to 50 us
+- gm_sweep and ac_loop, with the IBIAS source at a parameter ibias
+
+The copies, and a configuration that adds the crossing corners of
+benches/outside_ci.toml to the locked ones, were kept under build/conditions/
+and are not committed. As in CI, the input core was simulated from its
+extraction and the other blocks as schematics. In the commands, ALL stands
+for the five locked corners and the six crossing corners::
+
+    signoff sim build/conditions/conditions.toml iq --corner tt --at cm=0.10,0.15,...,1.70 --samples 0 -j 6 --out build/conditions/runs/iq_tt_cm
+    signoff sim build/conditions/conditions.toml psrr --corner ALL --at cmside=-1,0,1 --samples 0 -j 6 --out build/conditions/runs/psrr_cm
+    signoff sim build/conditions/conditions.toml psrr --corner ALL --at cmside=-1,1 --at cmgap=0.05 --samples 0 -j 6 --out build/conditions/runs/psrr_edge
+    signoff sim build/conditions/conditions.toml psrr --corner ff_hot,ff_1v62_hot,ff_hot_high_passives --at cmside=1 --at cmgap=0.05,0.1,0.125,0.15,0.175,0.2 --samples 0 -j 6 --out build/conditions/runs/psrr_top2
+    signoff sim build/conditions/conditions.toml track --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/conditions/runs/track_20us
+    signoff sim build/conditions/conditions.toml gm_sweep --corner ALL --at ibias=5u,4.5u,4u --samples 0 -j 6 --out build/conditions/runs/gm_ibias
+    signoff sim build/conditions/conditions.toml ac_loop --corner ALL --at ibias=5u,4.5u,4u --samples 0 -j 6 --out build/conditions/runs/ugf_ibias
+
+The iq sweep ran every 50 mV from 0.1 V to 1.7 V. Every run gave a figure.
+Where a copy ran at its deck's own condition it gave the CI run's figure
+(iq 178.74 uA at CM 0.9 V, psrr 60.35 dB at ss_hot and CM VDD/2, ugf
+5.632 MHz at ss_hot and gm_flat 7.48% at ss_hot with 5 uA).
+
+Supply current at tt
+~~~~~~~~~~~~~~~~~~~~
+
+=======  ======  =======  ======  ======  ======  ======  ======  ======  ======
+CM (V)   0.1     0.5      0.9     1.1     1.2     1.3     1.4     1.5     1.7
+=======  ======  =======  ======  ======  ======  ======  ======  ======  ======
+iq (uA)  173.8   177.9    178.7   179.4   182.7   196.9   214.1   215.8   200.5
+=======  ======  =======  ======  ======  ======  ======  ======  ======  ======
+
+The current is within 6 uA of its mid-supply value up to CM 1.1 V, rises
+through the handover and peaks at CM 1.5 V, the highest point of the sweep.
+
+PSRR at 10 kHz
+~~~~~~~~~~~~~~
+
+In dB, against the stretch row's 55 dB:
+
+====================  ======  ======  ======  ===========  ============
+Corner                0.05 V  0.1 V   VDD/2   VDD - 0.1 V  VDD - 0.05 V
+====================  ======  ======  ======  ===========  ============
+tt                    61.61   61.66   62.21   60.58        56.29
+ss_cold               61.14   61.17   61.53   60.99        58.46
+ss_hot                59.33   59.36   60.35   57.56        52.97
+ff_cold               63.46   63.49   63.74   62.65        58.44
+ff_hot                61.59   61.68   62.20   46.37        39.65
+ss_1v98_cold          61.54   61.57   62.60   61.61        58.26
+ss_1v98_hot           59.69   59.72   61.09   57.60        52.57
+ff_1v62_cold          62.97   63.00   63.28   61.42        58.08
+ff_1v62_hot           61.13   61.28   61.48   45.81        39.13
+ff_hot_high_passives  59.51   59.60   60.11   46.41        39.95
+ss_cold_low_passives  63.21   63.25   63.68   62.85        59.76
+====================  ======  ======  ======  ===========  ============
+
+Near VDD at ff and 125 C:
+
+====================  ======  =======  ======  =======  ======
+CM under VDD          0.1 V   0.125 V  0.15 V  0.175 V  0.2 V
+====================  ======  =======  ======  =======  ======
+ff_hot                46.37   50.11    53.83   57.05    59.41
+ff_1v62_hot           45.81   49.51    53.18   56.38    58.61
+ff_hot_high_passives  46.41   50.00    53.48   56.31    58.17
+====================  ======  =======  ======  =======  ======
+
+The stretch row is missed at every 125 C corner near VDD, from CM VDD - 0.15 V
+upward at ff and at CM VDD - 0.05 V at ss. It stands on signoff/pending as
+psrr_cm_top.
+
+Tracking with 20 us ramps
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=======  =====  =======  ======  =======  ======
+Corner   tt     ss_cold  ss_hot  ff_cold  ff_hot
+=======  =====  =======  ======  =======  ======
+err_mv   1.539  1.369    1.870   1.359    2.346
+=======  =====  =======  ======  =======  ======
+
+With the deck's own 50 us ramps the CI run of commit 217b32e gave 0.6347 mV
+at tt and 1.093 mV at ff_hot, its worst corner.
+
+Bias current
+~~~~~~~~~~~~
+
+gm_flat (%, against at most 15) and the lowest UGF over CM 0.1 V, VDD/2 and
+VDD - 0.1 V (MHz, against at least 5) with IBIAS at 5 uA, 4.5 uA and 4 uA.
+Every lowest UGF is at CM VDD - 0.1 V except those marked (a) at CM 0.1 V and
+(m) at VDD/2.
+
+====================  =====  ======  =====  ==========  =========  =========
+Corner                gm 5   gm 4.5  gm 4   UGF 5       UGF 4.5    UGF 4
+====================  =====  ======  =====  ==========  =========  =========
+tt                    5.64   7.47    12.68  8.345       7.518      6.366
+ss_cold               7.02   9.84    13.97  8.328 (a)   7.479 (m)  6.343
+ss_hot                7.48   5.04    9.32   5.632       5.158      4.618
+ff_cold               7.29   11.34   16.49  10.878      9.333      7.803
+ff_hot                6.97   7.04    13.17  6.524       5.931      4.992
+ss_1v98_cold          8.26   6.10    8.46   8.732 (a)   7.985 (a)  7.225 (a)
+ss_1v98_hot           10.75  7.81    5.86   5.556       5.114      4.641
+ff_1v62_cold          13.26  17.53   23.00  9.282       7.863      6.462
+ff_1v62_hot           6.53   11.57   18.34  6.575       5.610      4.616
+ff_hot_high_passives  6.94   7.04    13.18  5.538       5.033      4.237
+ss_cold_low_passives  7.01   9.84    13.97  10.920 (a)  9.549      7.933
+====================  =====  ======  =====  ==========  =========  =========
+
+With 4.5 uA gm_flat fails at ff_1v62_cold alone. With 4 uA it also fails at
+ff_cold and ff_1v62_hot, and the UGF fails at every 125 C corner, lowest at
+ff_hot_high_passives. The phase margin stays at 66.5 degrees or more in every
+one of these runs. No current above 5 uA was run.
+
 Bench figures at tt and ss_cold
 -------------------------------
 

@@ -18,7 +18,7 @@ PORTS = [
     ("INP", "input", "Non-inverting input, from VSS to VDD"),
     ("SENSE", "input", "Feedback sense, tied to OUT by the user"),
     ("OUT", "output", "Drives the 2 pF sampling capacitor, and 20 kOhm or more to mid-supply"),
-    ("IBIAS", "input", "5 uA bias current, sunk into the IP"),
+    ("IBIAS", "input", "Exactly 5 uA bias current, sunk into the IP"),
     ("VDD", "supply", "1.62 V to 1.98 V"),
     ("VSS", "supply", "Ground"),
     ("GAIN2", "input", "Static select, low for unity gain and high for a gain of two around REF"),
@@ -28,11 +28,24 @@ PORTS = [
 CONDITIONS = [
     ("Supply voltage VDD", "1.62", "1.8", "1.98", "V"),
     ("Temperature", "-40", "27", "125", "C"),
-    ("Bias current into IBIAS", "", "5", "", "uA"),
+    ("Bias current into IBIAS", "5", "5", "5", "uA"),
     ("Input common mode", "0", "", "VDD", "V"),
     ("Load capacitance at OUT", "", "2", "", "pF"),
     ("Resistive load to mid-supply, where a row names it", "20", "", "", "kOhm"),
 ]
+
+
+# figures from hand runs of copies of the iq, psrr and track decks, not from the sign-off run
+CONDITION_NOTE = (
+    "The iq, psrr and track benches each run at one condition. The iq row is taken with INP at VDD/2. The "
+    "supply current is higher where the pairs hand over, and at tt it rises above CM 1.1 V and peaks at "
+    "215.8 uA at CM 1.5 V. The psrr row is taken at CM VDD/2. PSRR at 10 kHz fails the stretch row's 55 dB "
+    "near the top of the input range at 125 C. At ff it fails from CM VDD - 0.15 V upward, with 46.4 dB at "
+    "CM VDD - 0.1 V at ff_hot, and at ss it fails at CM VDD - 0.05 V, with 53.0 dB at ss_hot. It is met at "
+    "every other corner and CM that was run. The track rows ramp the triangle from 0.1 V to VDD - 0.1 V in "
+    "50 us and back in 50 us. Their error grows with the slope, to 1.54 mV at tt with 20 us ramps. These "
+    "figures come from hand runs of copies of the three decks on the tree of commit 85bf7a0 (Bench runs, "
+    "section Conditions of the results).")
 
 
 def table(header, rows):
@@ -133,6 +146,12 @@ def describe():
 def conditions(config):
     lines = ["## Operating conditions", "",
              table(["Condition", "Min", "Typ", "Max", "Unit"], CONDITIONS), "",
+             "Every row was run with exactly 5 uA into IBIAS. With 10% less (4.5 uA) gm_flat fails at ff, -40 C "
+             "and 1.62 V, where it reads 17.5%. With 20% less (4 uA) gm_flat also fails at ff_cold and at ff, 125 C "
+             "and 1.62 V, and the ugf row fails near CM VDD - 0.1 V at every 125 C corner, down to 4.24 MHz. "
+             "Until runs of every row show a wider range, the bias current must be held at 5 uA. These figures "
+             "come from hand runs of the gm and loop benches with IBIAS changed, on the tree of commit 85bf7a0 "
+             "(Bench runs, section Conditions of the results).", "",
              "Every row is judged at the corners below. Rows that name a supply (for example vdd=1.62) run at "
              "that supply with the corner's process and temperature.", ""]
     corners = [(name, corner.get("process", ""), corner.get("vdd", ""), corner.get("temp", ""),
@@ -153,7 +172,7 @@ def results(runs):
     if len({row[-1] for row in rows}) == 1:
         lines[-2] += f" Every figure comes from `{rows[0][-1]}`."
         columns, rows = columns[:-1], [row[:-1] for row in rows]
-    lines += [table(columns, rows), ""]
+    lines += [table(columns, rows), "", CONDITION_NOTE, ""]
     return lines
 
 
@@ -178,7 +197,9 @@ def budget_section(run):
         "of the 2 pF sample at the corner's temperature. The run checks that the kit's res_high_po makes "
         f"noise there. A lone res_high_po_0p35 gave {low:.3f} to {high:.3f} times 4kTR over the corners. The "
         "settling term is taken at 1.62 V, and the other terms at each corner's own supply. The ripple term "
-        "assumes 20 mV at 10 kHz on VDD.", ""]
+        "assumes 20 mV at 10 kHz on VDD and takes the PSRR at CM VDD/2. Near CM VDD - 0.1 V at ff_hot, where the "
+        "PSRR is lower (see the note under the results), the term is 96 uV, about six times larger, which adds "
+        "under 0.1 mV to the total.", ""]
     return lines, None
 
 

@@ -121,7 +121,7 @@ HOW = {
     "gain error": "1 V / (1 + A) at the CM of the lowest open-loop gain (2 pF alone)",
     "settling": "distance from the final value 1 us after the slower edge, at 1.62 V",
     "noise": "3 × sqrt(buffer noise² + kT/C), an estimate from .noise",
-    "supply ripple": "20 mV at 10 kHz on VDD through the PSRR",
+    "supply ripple": "20 mV at 10 kHz on VDD through the PSRR at CM VDD/2",
 }
 
 

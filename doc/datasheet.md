@@ -11,7 +11,7 @@ kelrail is a rail-to-rail-input buffer amplifier for SKY130 sensor chips. Its in
 | INP | input | Non-inverting input, from VSS to VDD |
 | SENSE | input | Feedback sense, tied to OUT by the user |
 | OUT | output | Drives the 2 pF sampling capacitor, and 20 kOhm or more to mid-supply |
-| IBIAS | input | 5 uA bias current, sunk into the IP |
+| IBIAS | input | Exactly 5 uA bias current, sunk into the IP |
 | VDD | supply | 1.62 V to 1.98 V |
 | VSS | supply | Ground |
 | GAIN2 | input | Static select, low for unity gain and high for a gain of two around REF |
@@ -23,10 +23,12 @@ kelrail is a rail-to-rail-input buffer amplifier for SKY130 sensor chips. Its in
 |---|---|---|---|---|
 | Supply voltage VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Bias current into IBIAS |  | 5 |  | uA |
+| Bias current into IBIAS | 5 | 5 | 5 | uA |
 | Input common mode | 0 |  | VDD | V |
 | Load capacitance at OUT |  | 2 |  | pF |
 | Resistive load to mid-supply, where a row names it | 20 |  |  | kOhm |
+
+Every row was run with exactly 5 uA into IBIAS. With 10% less (4.5 uA) gm_flat fails at ff, -40 C and 1.62 V, where it reads 17.5%. With 20% less (4 uA) gm_flat also fails at ff_cold and at ff, 125 C and 1.62 V, and the ugf row fails near CM VDD - 0.1 V at every 125 C corner, down to 4.24 MHz. Until runs of every row show a wider range, the bias current must be held at 5 uA. These figures come from hand runs of the gm and loop benches with IBIAS changed, on the tree of commit 85bf7a0 (Bench runs, section Conditions of the results).
 
 Every row is judged at the corners below. Rows that name a supply (for example vdd=1.62) run at that supply with the corner's process and temperature.
 
@@ -79,6 +81,8 @@ Each row gives its worst figure over the corners and conditions that it names. T
 | gain2_settle | Gain of two, REF = VDD/2: INP steps so that OUT goes from 0.3 V to 1.3 V and back, settling to 0.1%; the limit of the settle row | <= 1.5 | 1.048 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | met | signoff run signoff/kelrail.toml |
 | gm_flat | Total input gm, worst deviation from its mean over CM 0 V to VDD, extracted core loaded by the summing stage | <= 15 | 7.48 | % | ss_hot | input_core extracted alone | met | signoff run signoff/input_core.toml |
 
+The iq, psrr and track benches each run at one condition. The iq row is taken with INP at VDD/2. The supply current is higher where the pairs hand over, and at tt it rises above CM 1.1 V and peaks at 215.8 uA at CM 1.5 V. The psrr row is taken at CM VDD/2. PSRR at 10 kHz fails the stretch row's 55 dB near the top of the input range at 125 C. At ff it fails from CM VDD - 0.15 V upward, with 46.4 dB at CM VDD - 0.1 V at ff_hot, and at ss it fails at CM VDD - 0.05 V, with 53.0 dB at ss_hot. It is met at every other corner and CM that was run. The track rows ramp the triangle from 0.1 V to VDD - 0.1 V in 50 us and back in 50 us. Their error grows with the slope, to 1.54 mV at tt with 20 us ramps. These figures come from hand runs of copies of the three decks on the tree of commit 85bf7a0 (Bench runs, section Conditions of the results).
+
 ## Error budget
 
 The budget gives the error at the 2 pF sampling capacitor for a 1 V step (0.3 V to 1.3 V) of the unity-gain buffer. Its worst corner is ff_hot. Offset and noise are random, so they are combined in quadrature, with the noise taken at three times its rms value to match the offset's 3 sigma. Gain error, settling and supply ripple are systematic and are added. The total is the systematic sum plus the random one.
@@ -89,7 +93,7 @@ The budget gives the error at the 2 pF sampling capacitor for a 1 V step (0.3 V 
 | Gain error | systematic | 279 uV | 71.1 dB at cmgap=0.1 cmside=-1 | 1 V / (1 + A) at the CM of the lowest open-loop gain (2 pF alone) |
 | Settling | systematic | 5.17 uV | vdd=1.62 | distance from the final value 1 us after the slower edge, at 1.62 V |
 | Noise | random | 3.55 mV | 1183 uV from .noise and 52.4 uV of kT/C at 125 C | 3 × sqrt(buffer noise² + kT/C), an estimate from .noise |
-| Supply ripple | systematic | 15.5 uV | PSRR 62.2 dB | 20 mV at 10 kHz on VDD through the PSRR |
+| Supply ripple | systematic | 15.5 uV | PSRR 62.2 dB | 20 mV at 10 kHz on VDD through the PSRR at CM VDD/2 |
 | Systematic sum | | 300 uV | | added |
 | Random sum | | 7.42 mV | | in quadrature |
 | Total | | 7.72 mV | | systematic sum plus random sum |
@@ -102,7 +106,7 @@ The budget gives the error at the 2 pF sampling capacitor for a 1 V step (0.3 V 
 | ff_cold | 7.23 mV | 50.3 uV | 15.7 uV | 1.77 mV | 13 uV | 7.52 mV |
 | ff_hot | 6.52 mV | 279 uV | 5.17 uV | 3.55 mV | 15.5 uV | 7.72 mV |
 
-The noise term is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It integrates the buffer's output noise from 1 Hz to 1 GHz and adds the kT/C of the 2 pF sample at the corner's temperature. The run checks that the kit's res_high_po makes noise there. A lone res_high_po_0p35 gave 1.000 to 1.000 times 4kTR over the corners. The settling term is taken at 1.62 V, and the other terms at each corner's own supply. The ripple term assumes 20 mV at 10 kHz on VDD.
+The noise term is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It integrates the buffer's output noise from 1 Hz to 1 GHz and adds the kT/C of the 2 pF sample at the corner's temperature. The run checks that the kit's res_high_po makes noise there. A lone res_high_po_0p35 gave 1.000 to 1.000 times 4kTR over the corners. The settling term is taken at 1.62 V, and the other terms at each corner's own supply. The ripple term assumes 20 mV at 10 kHz on VDD and takes the PSRR at CM VDD/2. Near CM VDD - 0.1 V at ff_hot, where the PSRR is lower (see the note under the results), the term is 96 uV, about six times larger, which adds under 0.1 mV to the total.
 
 ## Plots
 
