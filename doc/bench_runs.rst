@@ -64,6 +64,12 @@ Whole CI runs (``.ci/run`` on a clean clone with an empty HOME, 8 cores):
      - 1,617 s
      - passed, the same verdicts, and a results table identical to the
        one from 217b32e (kelrail rows 1,283 s)
+   * - 0a5cf49, documents and the pending list only since 9fc336d
+     - 676 s
+     - passed, 332 unit tests, the same verdicts, and a results table
+       identical to the one from 217b32e (kelrail rows 483 s). No bench
+       changed, and why this run took under half the time was not looked
+       into.
 
 The run of 217b32e is still over its 20-minute budget. Its parts took 15 s for the
 Python environment, 71 s for the unit tests, the layout and the model, 148 s
