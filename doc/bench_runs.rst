@@ -204,9 +204,10 @@ ff_1v62_hot           45.81   49.51    53.18   56.38    58.61
 ff_hot_high_passives  46.41   50.00    53.48   56.31    58.17
 ====================  ======  =======  ======  =======  ======
 
-The stretch row is missed at every 125 C corner near VDD, from CM VDD - 0.15 V
-upward at ff and at CM VDD - 0.05 V at ss. It stands on signoff/pending as
-psrr_cm_top.
+The stretch row is missed at every 125 C corner near VDD, at ff from CM
+VDD - 0.15 V up to VDD - 0.05 V, the highest CM run, and at ss at CM
+VDD - 0.05 V. It stands on signoff/pending as psrr_cm_top, and its cause at ff
+is in the note on supply rejection near the top of the input range.
 
 Tracking with 20 us ramps
 ~~~~~~~~~~~~~~~~~~~~~~~~~

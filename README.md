@@ -80,7 +80,7 @@ The table gives each row's worst figure over the five corners (tt; ss_cold and s
 
 Every row ran with exactly 5 uA into IBIAS. The iq figure is taken with INP at VDD/2, and the supply current is higher where the pairs hand over, near CM 1.4 V and above at tt. The psrr figure is taken at CM VDD/2, and PSRR fails the stretch row's 55 dB near the top of the input range at 125 C. The track rows ramp the triangle from 0.1 V to VDD - 0.1 V in 50 us and back in 50 us. The note under the datasheet's results gives the figures away from these conditions.
 
-That run ended SIGNOFF OPEN, so the buffer is not signed off. Every row of the specification and every locked row is met at every corner, except the stretch row psrr near the top of the input range. Two rows of our own are missed and stand on signoff/pending: slew, where the switch takes the P tail on a rising edge before the square-root loop has raised the N tail (out of reach after the three attempts in doc/attempts/, with the analysis in doc/notes/slew_rising_edge.rst), and loop_margin, where a lightly damped pole pair in the output path takes the phase through -180 degrees at CM VDD - 0.1 V (doc/notes/loop_double_injection.rst). signoff/pending also keeps what no row catches yet: the first stage's gain at CM 0.1 V, A2 when sourcing 20 kOhm, the excursion of OUT on a fast falling step (doc/notes/falling_edge_glitch.rst), and PSRR near the top of the input range.
+That run ended SIGNOFF OPEN, so the buffer is not signed off. Every row of the specification and every locked row is met at every corner, except the stretch row psrr near the top of the input range. Two rows of our own are missed and stand on signoff/pending: slew, where the switch takes the P tail on a rising edge before the square-root loop has raised the N tail (out of reach after the three attempts in doc/attempts/, with the analysis in doc/notes/slew_rising_edge.rst), and loop_margin, where a lightly damped pole pair in the output path takes the phase through -180 degrees at CM VDD - 0.1 V (doc/notes/loop_double_injection.rst). signoff/pending also keeps what no row catches yet: the first stage's gain at CM 0.1 V, A2 when sourcing 20 kOhm, the excursion of OUT on a fast falling step (doc/notes/falling_edge_glitch.rst), and PSRR near the top of the input range (doc/notes/psrr_near_top.rst).
 
 In the same CI run the drawn input core, `signoff run signoff/input_core.toml`, ended SIGNOFF PASS: zero DRC errors in Magic and in the kit's KLayout deck, an LVS match in netgen, gm_flat on its extraction at every corner, and both planted faults caught (a halved loop feed device in the schematic and the layout script alike, and the P-pair well tied to the pair's common source).
 

@@ -81,7 +81,7 @@ Each row gives its worst figure over the corners and conditions that it names. T
 | gain2_settle | Gain of two, REF = VDD/2: INP steps so that OUT goes from 0.3 V to 1.3 V and back, settling to 0.1%; the limit of the settle row | <= 1.5 | 1.048 | us | ss_cold vdd=1.62 | input_core extracted, other blocks schematic | met | signoff run signoff/kelrail.toml |
 | gm_flat | Total input gm, worst deviation from its mean over CM 0 V to VDD, extracted core loaded by the summing stage | <= 15 | 7.48 | % | ss_hot | input_core extracted alone | met | signoff run signoff/input_core.toml |
 
-The iq, psrr and track benches each run at one condition. The iq row is taken with INP at VDD/2. The supply current is higher where the pairs hand over, and at tt it rises above CM 1.1 V and peaks at 215.8 uA at CM 1.5 V. The psrr row is taken at CM VDD/2. PSRR at 10 kHz fails the stretch row's 55 dB near the top of the input range at 125 C. At ff it fails from CM VDD - 0.15 V upward, with 46.4 dB at CM VDD - 0.1 V at ff_hot, and at ss it fails at CM VDD - 0.05 V, with 53.0 dB at ss_hot. It is met at every other corner and CM that was run. The track rows ramp the triangle from 0.1 V to VDD - 0.1 V in 50 us and back in 50 us. Their error grows with the slope, to 1.54 mV at tt with 20 us ramps. These figures come from hand runs of copies of the three decks on the tree of commit 85bf7a0 (Bench runs, section Conditions of the results).
+The iq, psrr and track benches each run at one condition. The iq row is taken with INP at VDD/2. The supply current is higher where the pairs hand over, and at tt it rises above CM 1.1 V and peaks at 215.8 uA at CM 1.5 V. The psrr row is taken at CM VDD/2. PSRR at 10 kHz fails the stretch row's 55 dB near the top of the input range at 125 C. At ff it fails from CM VDD - 0.15 V up to VDD - 0.05 V, the highest CM run, with 46.4 dB at CM VDD - 0.1 V at ff_hot, and at ss it fails at CM VDD - 0.05 V, with 53.0 dB at ss_hot. It is met at every other corner and CM that was run. The track rows ramp the triangle from 0.1 V to VDD - 0.1 V in 50 us and back in 50 us. Their error grows with the slope, to 1.54 mV at tt with 20 us ramps. These figures come from hand runs of copies of the three decks on the tree of commit 85bf7a0 (Bench runs, section Conditions of the results).
 
 ## Error budget
 
